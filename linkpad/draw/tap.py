@@ -1,0 +1,46 @@
+"""Substrate (ptap1) and NWell (ntap1) ties that the kit LVS extracts as devices.
+
+ptap1: P+ Activ (pSD over it) in PWell, covered by the Substrate marker carrying a
+TEXT 'sub!'; ntap1: N+ Activ in NWell, the NWell carrying a TEXT 'well'.
+"""
+from __future__ import annotations
+
+from linkpad.draw.core import Box, Cell
+from linkpad.draw.via import cut_array
+from linkpad.rules import rule
+
+
+def tap_min_width() -> float:
+    return rule("Cnt.a") + 2 * rule("Cnt.c")
+
+
+def tap(cell: Cell, kind: str, b: Box, hv: bool = False, nwell: bool = True, port: str = "B",
+        marker: bool = True) -> Box:
+    """Draw a tie on Activ box b.  kind 'p' (ptap1) or 'n' (ntap1).
+    For 'n' the NWell is drawn around it when nwell=True (else the caller's NWell holds it).
+    Returns the Metal1 box."""
+    w = tap_min_width()
+    if b.w < w - 1e-9 or b.h < w - 1e-9:
+        raise ValueError(f"tap {b.w:.3f} x {b.h:.3f} below {w:.2f} (Cnt.a + 2 Cnt.c)")
+    cell.box("Activ", b)
+    n = cut_array(cell, "Cont", b, rule("Cnt.c"))
+    if n == 0:
+        raise ValueError("tap holds no contact")
+    m1 = Box(b.x0, b.y0, b.x1, b.y1)
+    cell.box("Metal1", m1)
+    if kind == "p":
+        cell.box("pSD", b.grown(rule("pSD.c1")))
+        if marker:
+            cell.box("Substrate", b)
+            cell.label("TEXT", "sub!", b.cx, b.cy)
+    elif kind == "n":
+        if nwell:
+            e = rule("NW.e1") if hv else rule("NW.e")
+            nw = b.grown(e)
+            cell.box("NWell", nw)
+        if marker:
+            cell.label("TEXT", "well", b.cx, b.cy)
+    else:
+        raise ValueError(f"tap kind {kind!r}: 'p' or 'n'")
+    cell.port(port, "Metal1", m1)
+    return m1
