@@ -124,11 +124,13 @@ def mos(spec: MosSpec, name: str | None = None) -> Cell:
             sx1 = mx1
         else:                # drain: strip + Via1 column
             s = c.rect("Metal1", mx0, m1_y0, mx1, m1_y1)
-            cut_array(c, "Via1", Box(mx0, oy, mx1, y_top), 0.0)
+            nv = cut_array(c, "Via1", Box(mx0, m1_y0 + rule("V1.c1"), mx1, m1_y1 - rule("V1.c1")), 0.0)
+            if nv == 0:
+                raise ValueError(f"{spec.model}: w={w} holds no Via1 on the drain")
             dboxes.append(s)
     sb = c.rect("Metal1", sx0, sbar_top - sbar_h, sx1, sbar_top)
     c.port("S", "Metal1", sb)
-    d = Box(dboxes[0].x0, oy - rule("Mn.c1"), dboxes[-1].x1, y_top + rule("Mn.c1"))
+    d = Box(dboxes[0].x0, m1_y0, dboxes[-1].x1, m1_y1)
     if d.w * d.h < rule("Mn.d"):                        # Mn.d area: grow the plate in y
         e = snap_up((rule("Mn.d") / d.w - d.h) / 2)
         d = Box(d.x0, d.y0 - e, d.x1, d.y1 + e)

@@ -50,7 +50,8 @@ def run_lvs(gds, cdl, run_dir, topcell=None, mode="flat") -> LvsResult:
         if "\nZ(" in text:
             xs = re.findall(r"^ X\((\S+) (\S+) (\S+)", text.split("\nZ(", 1)[1], re.M)
             if xs:
-                db_ok = all(x[2] == "1" for x in xs)
+                errors = re.findall(r"M\(E ", text.split("\nZ(", 1)[1])
+                db_ok = all(x[2] == "1" for x in xs) and not errors
     if db_ok is None:
         raise RuntimeError(f"LVS left no cross-reference in {run_dir}")
     if db_ok != said_match:

@@ -1,0 +1,51 @@
+"""ngspice runner with the kit models (PSP MOS, cap_cmim, poly resistors)."""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+from linkpad.pdk import kit_env, kit_path
+
+CORNERS = {
+    # name: (MOS lv/hv section, RES section, CAP section)
+    "tt": ("mos_tt", "res_typ", "cap_typ"),
+    "ss": ("mos_ss", "res_wcs", "cap_wcs"),
+}
+
+
+def model_lines(corner: str) -> str:
+    if corner not in CORNERS:
+        raise ValueError(f"corner {corner!r}: allowed {sorted(CORNERS)}")
+    mos, res, cap = CORNERS[corner]
+    d = kit_path("libs.tech/ngspice/models")
+    return "\n".join([f".lib {d}/cornerMOSlv.lib {mos}", f".lib {d}/cornerMOShv.lib {mos}",
+                      f".lib {d}/cornerRES.lib {res}", f".lib {d}/cornerCAP.lib {cap}"])
+
+
+def run_ngspice(deck: str, run_dir, name="deck") -> tuple[dict, str]:
+    """Run a deck in batch; return {measure name: value} from its .meas / print lines
+    and the log.  A measure that failed is absent from the dict."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit_path("libs.tech/ngspice/.spiceinit"), run_dir / ".spiceinit")
+    f = run_dir / f"{name}.cir"
+    f.write_text(deck)
+    t = time.time()
+    p = subprocess.run(["ngspice", "-b", f.name], cwd=run_dir, env=kit_env(),
+                       capture_output=True, text=True, timeout=3600)
+    log = p.stdout + p.stderr
+    (run_dir / f"{name}.log").write_text(log)
+    if p.returncode != 0 or "error" in log.lower() and "no error" not in log.lower() and \
+            re.search(r"^\s*Error", log, re.M | re.I):
+        raise RuntimeError(f"ngspice failed on {f} (exit {p.returncode}); see {name}.log")
+    vals = {}
+    for m in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", log, re.M):
+        try:
+            vals[m.group(1).lower()] = float(m.group(2))
+        except ValueError:
+            pass
+    vals["_seconds"] = time.time() - t
+    return vals, log
