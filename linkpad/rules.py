@@ -4,7 +4,9 @@ Every dimension a generator draws comes from here, from the kit LEF (pdk.py)
 or from a cell's parameter file.  Each entry names the SG13G2 layout rule it
 encodes (as written in SG13G2_os_layout_rules.pdf) and, where the kit's DRC
 deck carries the value, the key in drc/rule_decks/sg13g2_tech_default.json;
-tests/test_rules.py checks every such entry against that file.
+tests/test_rules.py checks every such entry against that file.  Entries whose
+deck_key is None are in the rule manual but not in the deck's JSON (Mn.c1, LU.d1);
+those two are typed from the manual and are not machine-checked.
 
 kind: 'min'   the value is a lower bound (width, space, enclosure, area)
       'exact' the value is the only allowed size (Cnt.a, V1.a ...)
@@ -110,7 +112,7 @@ TABLE = [
     _r("Mn.a", 0.20, "min", "Metal2..5 width"),
     _r("Mn.b", 0.21, "min", "Metal2..5 space"),
     _r("Mn.c", 0.005, "min", "Metal(n) enclosure of Via(n-1)"),
-    _r("Mn.c1", 0.05, "min", "Metal(n) end-cap enclosure of Via(n-1)"),
+    _r("Mn.c1", 0.05, "min", "Metal(n) end-cap enclosure of Via(n-1)", None),
     _r("Mn.d", 0.144, "min", "Metal2..5 area (um^2)"),
     _r("Mn.e", 0.24, "min", "Metal(n) space when a line is wider than 0.39"),
     _r("Mn.f", 0.60, "min", "Metal(n) space when a line is wider than 10"),
@@ -159,7 +161,7 @@ TABLE = [
     _r("LU.a", 20.0, "max", "P+Activ in NWell to nearest NWell tie"),
     _r("LU.b", 20.0, "max", "N+Activ in PWell to nearest substrate tie"),
     _r("LU.d", 6.0, "max", "NWell tie Activ extension beyond Cont"),
-    _r("LU.d1", 6.0, "max", "substrate tie Activ extension beyond Cont"),
+    _r("LU.d1", 6.0, "max", "substrate tie Activ extension beyond Cont", None),
 ]
 
 R = {r.name: r for r in TABLE}

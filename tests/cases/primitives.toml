@@ -26,7 +26,7 @@ l = 0.13
 nf = 2
 cdl = """
 .SUBCKT nlv_2f G S D B
-M0 D G S sub! sg13_lv_nmos W=2u L=0.13u
+M0 D G S sub! sg13_lv_nmos W=2u L=0.13u ng=2
 R0 B sub! ptap1 A=0.3p P=2.6u
 .ENDS
 """
@@ -40,7 +40,7 @@ l = 0.13
 nf = 20
 cdl = """
 .SUBCKT nlv_20f G S D B
-M0 D G S sub! sg13_lv_nmos W=100u L=0.13u
+M0 D G S sub! sg13_lv_nmos W=100u L=0.13u ng=20
 R0 B sub! ptap1 A=1.5p P=10.6u
 .ENDS
 """
@@ -68,7 +68,7 @@ l = 0.13
 nf = 4
 cdl = """
 .SUBCKT plv_4f G S D B
-M0 D G S nw sg13_lv_pmos W=8u L=0.13u
+M0 D G S nw sg13_lv_pmos W=8u L=0.13u ng=4
 R0 B nw ntap1 A=0.6p P=4.6u
 .ENDS
 """
@@ -82,7 +82,7 @@ l = 0.5
 nf = 16
 cdl = """
 .SUBCKT plv_16f G S D B
-M0 D G S nw sg13_lv_pmos W=80u L=0.5u
+M0 D G S nw sg13_lv_pmos W=80u L=0.5u ng=16
 R0 B nw ntap1 A=1.5p P=10.6u
 .ENDS
 """
@@ -112,7 +112,7 @@ l = 0.45
 nf = 4
 cdl = """
 .SUBCKT nhv_4f G S D B
-M0 D G S sub! sg13_hv_nmos W=8u L=0.45u
+M0 D G S sub! sg13_hv_nmos W=8u L=0.45u ng=4
 R0 B sub! ptap1 A=0.6p P=4.6u
 .ENDS
 """
@@ -127,7 +127,7 @@ l = 1.0
 nf = 16
 cdl = """
 .SUBCKT nhv_16f G S D B
-M0 D G S sub! sg13_hv_nmos W=80u L=1u
+M0 D G S sub! sg13_hv_nmos W=80u L=1u ng=16
 R0 B sub! ptap1 A=1.5p P=10.6u
 .ENDS
 """
@@ -157,7 +157,7 @@ l = 0.4
 nf = 4
 cdl = """
 .SUBCKT phv_4f G S D B
-M0 D G S nw sg13_hv_pmos W=8u L=0.4u
+M0 D G S nw sg13_hv_pmos W=8u L=0.4u ng=4
 R0 B nw ntap1 A=0.6p P=4.6u
 .ENDS
 """
@@ -172,7 +172,7 @@ l = 0.6
 nf = 16
 cdl = """
 .SUBCKT phv_16f G S D B
-M0 D G S nw sg13_hv_pmos W=80u L=0.6u
+M0 D G S nw sg13_hv_pmos W=80u L=0.6u ng=16
 R0 B nw ntap1 A=1.5p P=10.6u
 .ENDS
 """
