@@ -27,6 +27,7 @@ class MosSpec:
     nf: int = 1
     taps: str = "left"   # '', 'left', 'right', 'both'
     sbar: float = 0.0    # source bar height (0: minimum)
+    glead: float = 0.0   # extend the gate Metal1 this far left of the poly bar (a landing for a via)
 
     @property
     def model(self):
@@ -89,7 +90,8 @@ def mos(spec: MosSpec, name: str | None = None) -> Cell:
     assert ng > 0
     # Metal1 over gate contacts: full bar length (end caps come from the poly enclosure)
     gw = max(bar.w, snap_up(rule("M1.d") / bar.h))      # M1.d area
-    gm = c.rect("Metal1", bar.cx - gw / 2, bar.y0, bar.cx + gw / 2, bar.y1)
+    gx0 = min(bar.cx - gw / 2, bar.x0 - spec.glead)
+    gm = c.rect("Metal1", gx0, bar.y0, bar.cx + gw / 2, bar.y1)
     c.port("G", "Metal1", gm)
 
     # S/D columns
@@ -128,6 +130,7 @@ def mos(spec: MosSpec, name: str | None = None) -> Cell:
             if nv == 0:
                 raise ValueError(f"{spec.model}: w={w} holds no Via1 on the drain")
             dboxes.append(s)
+    sx1 = max(sx1, sx0 + 0.3)          # room for a Via1 landing (draw/block.py jumpers)
     sb = c.rect("Metal1", sx0, sbar_top - sbar_h, sx1, sbar_top)
     c.port("S", "Metal1", sb)
     d = Box(dboxes[0].x0, m1_y0, dboxes[-1].x1, m1_y1)
@@ -162,7 +165,7 @@ def mos(spec: MosSpec, name: str | None = None) -> Cell:
         # tall enough for Act.d and (for ptap) pSD.k areas
         th = max(act.h, snap_up(rule("Act.d") / tw),
                  snap_up(rule("pSD.k") / (tw + 2 * rule("pSD.c1")) - 2 * rule("pSD.c1")))
-        ty0 = snap(act.cy - th / 2)
+        ty0 = act.y1 - th        # top aligned with the Activ, grown downwards (gate lead above)
         tb = Box(x0, ty0, x0 + tw, ty0 + th)
         tap(c, tkind, tb, hv=hv, nwell=False)
         tboxes.append(tb)

@@ -36,7 +36,8 @@ def extb_enc(kind):
     return rule({"rppd": "Rppd.d", "rsil": "Rsil.e", "rhigh": "Rhi.e"}[kind])
 
 
-def body(cell: Cell, kind: str, x0: float, y0: float, w: float, l: float) -> tuple[Box, Box]:
+def body(cell: Cell, kind: str, x0: float, y0: float, w: float, l: float,
+         head_w: float = 0.0) -> tuple[Box, Box]:
     """One resistor body, lower-left of its PolyRes at (x0, y0). Returns (A, B) Metal1 heads."""
     if kind not in KINDS:
         raise ValueError(f"resistor kind {kind!r}: allowed {KINDS}")
@@ -62,7 +63,7 @@ def body(cell: Cell, kind: str, x0: float, y0: float, w: float, l: float) -> tup
         yc0 = y0 + oy
         yc1 = yc0 + n * rule("Cnt.a") + (n - 1) * rule("Cnt.b")
         my0, my1 = min(yc0 - rule("M1.c1"), y0), max(yc1 + rule("M1.c1"), y0 + w)
-        mw = max(rule("Cnt.a"), snap_up(rule("M1.d") / (my1 - my0)))   # M1.d area
+        mw = max(rule("Cnt.a"), snap_up(rule("M1.d") / (my1 - my0)), head_w)   # M1.d area
         mx0 = cx0 if side == 1 else cx0 + rule("Cnt.a") - mw             # grow away from the body
         m = cell.rect("Metal1", mx0, my0, mx0 + mw, my1)
         heads.append(m)
@@ -70,7 +71,7 @@ def body(cell: Cell, kind: str, x0: float, y0: float, w: float, l: float) -> tup
 
 
 def resistor(cell: Cell, kind: str, x0: float, y0: float, w: float, l: float, n: int = 1,
-             a="A", b="B") -> list[Box]:
+             a="A", b="B", head_w: float = 0.0) -> list[Box]:
     """n bodies in series (serpentine), stacked in y at the minimum pitch. Ports a, b."""
     if n < 1:
         raise ValueError("resistor segments n must be >= 1")
@@ -79,7 +80,7 @@ def resistor(cell: Cell, kind: str, x0: float, y0: float, w: float, l: float, n:
                          rule("M1.b")))
     heads = []
     for i in range(n):
-        heads.append(body(cell, kind, x0, y0 + i * pitch, w, l))
+        heads.append(body(cell, kind, x0, y0 + i * pitch, w, l, head_w))
     # Metal1 links: alternate ends
     for i in range(n - 1):
         side = 1 if i % 2 == 0 else 0

@@ -31,7 +31,7 @@ def ring_slice(cell: Cell, sites: int, f: PadFrame | None = None, pins: bool = T
 
 
 def drop(cell: Cell, net: str, x0: float, x1: float, lo: str = "Metal2", f: PadFrame | None = None,
-         y_margin: float = 0.0) -> list[Box]:
+         y_margin: float = 0.0, ylim: tuple | None = None) -> list[Box]:
     """Via stacks from `lo` into the ring buses of `net` over x0..x1.
 
     Each stack starts under a bus of the lowest ring layer and climbs while the bus
@@ -42,6 +42,8 @@ def drop(cell: Cell, net: str, x0: float, x1: float, lo: str = "Metal2", f: PadF
     layers = sorted({b.layer for b in f.buses}, key=METALS.index)
     out = []
     for b in f.buses_of(net, layers[0]):
+        if ylim and (b.y0 < ylim[0] or b.y1 > ylim[1]):
+            continue
         y0, y1, top = b.y0, b.y1, b.layer
         for lay in layers[1:]:
             over = [o for o in f.buses if o.layer == lay and o.y1 > y0 and o.y0 < y1]

@@ -1,0 +1,36 @@
+# linkpad: one Makefile drives it all.  build/ holds every generated file.
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+PY_BASE ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+JOBS ?= $(shell nproc)
+CELLS := $(notdir $(wildcard cells/linkpad_*))
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all install test cells drc lvs pex sim views clean report
+
+all: install cells report          ## build and verify every cell, write figures
+
+$(VENV)/.ok: requirements.txt
+	$(PY_BASE) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+install: $(VENV)/.ok
+
+test: install                      ## the test suite (what CI runs)
+	cd tests && ../$(PY) -m pytest -q -n $(JOBS) --dist loadgroup $(PYTEST_ARGS)
+
+cells: install
+	$(PY) -m linkpad.cli all $(CELLS)
+
+drc lvs pex sim views: install
+	$(PY) -m linkpad.cli $@ $(CELL)
+
+report: install
+	$(PY) -m linkpad.cli report
+
+clean:
+	rm -rf build

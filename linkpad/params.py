@@ -1,0 +1,111 @@
+"""Per-cell parameter files (tests/cases/<cell>.toml) with checked keys and ranges.
+
+A bad file is refused with its path, the key and the allowed range or values."""
+from __future__ import annotations
+
+import tomllib
+from pathlib import Path
+
+
+class ParamError(ValueError):
+    pass
+
+
+def _check(path, key, v, spec):
+    kind = spec[0]
+    if kind == "enum":
+        if v not in spec[1]:
+            raise ParamError(f"{path}: {key} = {v!r}; allowed {list(spec[1])}")
+        return v
+    if kind == "bool":
+        if not isinstance(v, bool):
+            raise ParamError(f"{path}: {key} = {v!r}; allowed true or false")
+        return v
+    if kind == "str":
+        if not isinstance(v, str) or not v:
+            raise ParamError(f"{path}: {key} = {v!r}; allowed a non-empty string")
+        return v
+    lo, hi = spec[1], spec[2]
+    if kind == "int":
+        if not isinstance(v, int) or isinstance(v, bool):
+            raise ParamError(f"{path}: {key} = {v!r}; allowed an integer in [{lo}, {hi}]")
+    else:
+        if not isinstance(v, (int, float)) or isinstance(v, bool):
+            raise ParamError(f"{path}: {key} = {v!r}; allowed a number in [{lo}, {hi}]")
+        v = float(v)
+    if not (lo <= v <= hi):
+        raise ParamError(f"{path}: {key} = {v}; allowed range [{lo}, {hi}]")
+    return v
+
+
+MOS_KEYS = {"type": ("enum", ("nmos", "pmos")), "w": ("num", 0.47, 20.0), "l": ("num", 0.13, 20.0),
+            "nf": ("int", 1, 64), "row": ("int", 0, 3), "D": ("str",), "G": ("str",), "S": ("str",),
+            "B": ("str",)}
+RES_KEYS = {"type": ("enum", ("rppd", "rsil", "rhigh")), "w": ("num", 0.5, 10.0),
+            "l": ("num", 0.5, 100.0), "n": ("int", 1, 40), "row": ("int", 0, 3), "A": ("str",),
+            "B": ("str",)}
+
+CLAMP_SCHEMA = {
+    "cell": {"name": ("str",), "variant": ("enum", ("cc", "rc")), "hv": ("bool",),
+             "sites": ("int", 10, 200), "rail": ("enum", ("vdd", "iovdd")),
+             "gnd": ("enum", ("vss", "iovss"))},
+    "main": {"w": ("num", 1.0, 20.0), "l": ("num", 0.13, 2.0), "nf": ("int", 2, 64),
+             "rows": ("int", 1, 20), "sbar": ("num", 0.32, 2.0)},
+    "spines": {"gnd_w": ("num", 1.0, 10.0), "rail_w": ("num", 1.0, 10.0), "gate_w": ("num", 0.5, 5.0)},
+    "cap": {"w": ("num", 2.4, 40.0), "l": ("num", 2.4, 3.4), "plus": ("str",), "minus": ("str",)},
+}
+
+
+def load(path, schema=CLAMP_SCHEMA) -> dict:
+    path = Path(path)
+    try:
+        with open(path, "rb") as f:
+            raw = tomllib.load(f)
+    except FileNotFoundError:
+        raise ParamError(f"{path}: parameter file not found") from None
+    except tomllib.TOMLDecodeError as e:
+        raise ParamError(f"{path}: not valid TOML: {e}") from None
+    out = {}
+    for sec, keys in schema.items():
+        if sec not in raw:
+            if sec == "cap":
+                continue
+            raise ParamError(f"{path}: missing section [{sec}]")
+        out[sec] = {}
+        for k, spec in keys.items():
+            if k not in raw[sec]:
+                if sec == "main" and k == "sbar":
+                    out[sec][k] = 0.6
+                    continue
+                raise ParamError(f"{path}: missing key {sec}.{k}")
+            out[sec][k] = _check(path, f"{sec}.{k}", raw[sec][k], spec)
+        extra = set(raw[sec]) - set(keys)
+        if extra:
+            raise ParamError(f"{path}: unknown key(s) {sorted(extra)} in [{sec}]; allowed {sorted(keys)}")
+    devs = raw.get("devices", {})
+    if not devs:
+        raise ParamError(f"{path}: no [devices.*] tables")
+    out["devices"] = {}
+    for name, d in devs.items():
+        kind = d.get("type")
+        keys = RES_KEYS if kind in RES_KEYS["type"][1] else MOS_KEYS
+        dd = {}
+        for k, spec in keys.items():
+            if k not in d:
+                if k in ("nf", "n"):
+                    dd[k] = 1
+                    continue
+                if k == "row":
+                    dd[k] = 0
+                    continue
+                raise ParamError(f"{path}: missing key devices.{name}.{k}")
+            dd[k] = _check(path, f"devices.{name}.{k}", d[k], spec)
+        extra = set(d) - set(keys)
+        if extra:
+            raise ParamError(f"{path}: unknown key(s) {sorted(extra)} in [devices.{name}]; "
+                             f"allowed {sorted(keys)}")
+        out["devices"][name] = dd
+    extra = set(raw) - set(schema) - {"devices"}
+    if extra:
+        raise ParamError(f"{path}: unknown section(s) {sorted(extra)}")
+    return out
