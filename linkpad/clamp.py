@@ -94,15 +94,7 @@ def build(pfile) -> Cell:
 
     # ---- detector
     gaps = ring_gaps(f)
-    cap_gap = None
-    if "cap" in p:
-        cap_gap = next((g for g in gaps if g[0] > rows_top + 8 and g[1] - g[0] >= 5.0), None)
-        if cap_gap is None:
-            raise P.ParamError(f"{pfile}: no ring gap above the detector holds the cap")
-        det_top = cap_gap[0] - 0.6
-    else:
-        det_top = min(b.y0 for b in f.buses if b.net in (rail, gnd) and b.layer == "Metal3"
-                      and b.y0 > rows_top) if c_["rail"] == "vdd" else 139.0
+    det_limit = f.height - ROW_Y0      # devices may sit under any bus; only the cap needs a gap
     devs_by_row, row_has_p = {}, {}
     for name, d in p["devices"].items():
         cell = Cell(f"{c_['name']}_{name}")
@@ -128,8 +120,15 @@ def build(pfile) -> Cell:
                             snap_up(g_x1 + M2_SP), chan, r_x0 - M2_SP,
                             # NWells of separate pmos keep NW.b1 apart; nmos rows pack tighter
                             [rule("NW.b1") + 0.6 if row_has_p[k] else 1.0 for k in sorted(devs_by_row)])
-    if blk.y1 > det_top:
-        raise P.ParamError(f"{pfile}: detector reaches y={blk.y1:.2f}, above its limit {det_top:.2f}")
+    cap_gap, rail_reach = None, 0.0
+    if "cap" in p:    # the lowest ring gap above the detector that holds the cap
+        cap_gap = next((g for g in gaps if g[0] - 0.6 >= blk.y1 and g[1] - g[0] >= 5.0
+                        and g[1] <= det_limit + 1e-9), None)
+        if cap_gap is None:
+            raise P.ParamError(f"{pfile}: no ring gap between the detector top ({blk.y1:.2f}) and "
+                               f"y={det_limit} holds the cap; fewer main.rows or a smaller detector")
+    elif blk.y1 > det_limit:
+        raise P.ParamError(f"{pfile}: detector reaches y={blk.y1:.2f}, above its limit {det_limit:.2f}")
     # tracks of power and gate nets onto their spines
     for n, boxes in blk.tracks.items():
         for b in boxes:
@@ -163,7 +162,7 @@ def build(pfile) -> Cell:
         top.rect("TopMetal1", t.x0, t.y0, isl.x1, t.y1)
         cut_array(top, "TopVia1", Box(isl.x0, t.y0, isl.x1, t.y1))
         stack(top, isl, "Metal2", "Metal5")
-        top.rect("Metal2", r_x0, blk.y1 - 0.5, r_x1, isl.y1)   # rail strip reaches the island
+        rail_reach = isl.y1                                     # rail strip reaches the island
         # bottom plate down to Metal2 and on to the minus net's top track
         bs = Box(b.x0 + 0.2, b.y0 + 0.2, b.x0 + 2.2, b.y1 - 0.2)
         stack(top, bs, "Metal2", "Metal5")
@@ -181,7 +180,7 @@ def build(pfile) -> Cell:
     rail_top = max(b.y1 for b in f.buses_of(rail, "Metal3"))
     ybot = rows_y[0] + S0.y0
     top.rect("Metal2", g_x0, ybot, g_x1, gnd_top)
-    top.rect("Metal2", r_x0, d_first.y0, r_x1, rail_top)
+    top.rect("Metal2", r_x0, d_first.y0, r_x1, max(rail_top, rail_reach))
     drop(top, gnd, g_x0, g_x1, f=f)
     drop(top, rail, r_x0, r_x1, f=f)
     # the drain sheet also climbs into the rail buses lying wholly over it
