@@ -34,3 +34,7 @@ report: install
 
 clean:
 	rm -rf build
+
+.PHONY: ring
+ring: install                      ## pad-ring test chip, blocks/ring_clamps: ORFS flow, supply check, DRC, LVS, picture
+	PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) TMPDIR=/tmp NUM_CORES=$${NUM_CORES:-2} $(PY) blocks/ring_clamps/ring.py all

@@ -89,7 +89,11 @@ def build(pfile) -> Cell:
         top.rect("Metal1", g.x1 - 0.1, g.y0, gate_x1 - 0.05, g.y1)
         cut_array(top, "Via1", Box(gate_x0, g.y0, gate_x1 - 0.05, g.y1), rule("V1.c1"))
     d_first, d_last = D0.moved(rx, rows_y[0]), D0.moved(rx, rows_y[-1])
-    top.rect("Metal2", d_first.x0, d_first.y0, r_x1, d_last.y1)       # drain sheet + rail strip
+    # drain plates reach the rail strip row by row: combs, not one sheet, so no Metal2
+    # shape grows wider than Slt.c (30 um) and needs slots
+    for y in rows_y:
+        dd = D0.moved(rx, y)
+        top.rect("Metal2", dd.x0, dd.y0, r_x1, dd.y1)
     rows_top = max(rows_y) + rb.y1
 
     # ---- detector
@@ -176,13 +180,15 @@ def build(pfile) -> Cell:
             cut_array(top, "Via1", Box(sx0, t_.y0, sx0 + block.JW, t_.y1), 0.0)
 
     # ---- spines to the ring
-    gnd_top = max(b.y1 for b in f.buses_of(gnd, "Metal3"))
-    rail_top = max(b.y1 for b in f.buses_of(rail, "Metal3"))
+    gnd_top = max([b.y1 for b in f.buses_of(gnd, "Metal3")] + [t.y1 for t in blk.tracks.get(gnd, [])])
+    rail_top = max([b.y1 for b in f.buses_of(rail, "Metal3")] + [t.y1 for t in blk.tracks.get(rail, [])])
     ybot = rows_y[0] + S0.y0
     top.rect("Metal2", g_x0, ybot, g_x1, gnd_top)
     top.rect("Metal2", r_x0, d_first.y0, r_x1, max(rail_top, rail_reach))
     drop(top, gnd, g_x0, g_x1, f=f)
     drop(top, rail, r_x0, r_x1, f=f)
-    # the drain sheet also climbs into the rail buses lying wholly over it
-    drop(top, rail, d_first.x0, r_x0, f=f, ylim=(d_first.y0, d_last.y1))
+    # each drain comb also climbs into the rail buses above it, where they overlap
+    for y in rows_y:
+        dd = D0.moved(rx, y)
+        drop(top, rail, dd.x0, r_x0, f=f, yclip=(dd.y0, dd.y1))
     return top

@@ -31,7 +31,7 @@ def ring_slice(cell: Cell, sites: int, f: PadFrame | None = None, pins: bool = T
 
 
 def drop(cell: Cell, net: str, x0: float, x1: float, lo: str = "Metal2", f: PadFrame | None = None,
-         y_margin: float = 0.0, ylim: tuple | None = None) -> list[Box]:
+         y_margin: float = 0.0, ylim: tuple | None = None, yclip: tuple | None = None) -> list[Box]:
     """Via stacks from `lo` into the ring buses of `net` over x0..x1.
 
     Each stack starts under a bus of the lowest ring layer and climbs while the bus
@@ -54,6 +54,10 @@ def drop(cell: Cell, net: str, x0: float, x1: float, lo: str = "Metal2", f: PadF
                 break
             y0, y1, top = ny0, ny1, lay
         box = Box(x0, y0 + y_margin, x1, y1 - y_margin)
+        if yclip:
+            box = Box(x0, max(box.y0, yclip[0]), x1, min(box.y1, yclip[1]))
+            if box.h < 2.5:        # too thin a sliver for the TopMetal enclosures: skip it
+                continue
         stack(cell, box, lo, top)
         out.append(box)
     return out

@@ -21,14 +21,14 @@ rail_w = 3.0
 gate_w = 1.0
 
 [cap]               # cap_cmim from rail to node a, in the ring gap above the detector
-w = 4.0
+w = 5.6
 l = 2.4
 plus = "vdd"
 minus = "a"
 
 [devices.MD1]
 type = "nmos"
-w = 0.5
+w = 1.0
 l = 2.0
 D = "a"
 G = "a"
@@ -37,7 +37,7 @@ B = "vss"
 
 [devices.MD2]
 type = "nmos"
-w = 0.5
+w = 1.0
 l = 2.0
 D = "d1"
 G = "d1"
@@ -46,7 +46,7 @@ B = "vss"
 
 [devices.MS]
 type = "nmos"
-w = 1.0
+w = 3.0
 l = 0.13
 D = "b"
 G = "a"
@@ -63,11 +63,11 @@ G = "b"
 S = "vss"
 B = "vss"
 
-[devices.MPU]
+[devices.MPU]       # weak always-on pull-up
 type = "pmos"
-row = 1
-w = 0.5
-l = 4.0
+row = 2
+w = 0.47
+l = 4.7
 D = "b"
 G = "vss"
 S = "vdd"

@@ -1,0 +1,104 @@
+# linkpad_clamp_rc_lv: conventional RC-detector rail clamp (vdd to vss), the comparison
+# for linkpad_clamp_cc_lv: same main clamp NMOS; rppd from the rail to x, an NMOS gate
+# capacitor from x to ground, three inverters to the clamp gate.
+[cell]
+name = "linkpad_clamp_rc_lv"
+variant = "rc"
+hv = false
+sites = 40
+rail = "vdd"
+gnd = "vss"
+
+[main]
+w = 10.0
+l = 0.13
+nf = 34
+rows = 6
+sbar = 0.6
+
+[spines]
+gnd_w = 3.0
+rail_w = 3.0
+gate_w = 1.0
+
+[devices.R]          # 19 x 10.5 um rppd bodies in series
+type = "rppd"
+w = 0.5
+l = 10.5
+n = 19
+A = "vdd"
+B = "x"
+
+[devices.MC]         # gate capacitor
+type = "nmos"
+w = 10.0
+l = 5.0
+nf = 2
+D = "vss"
+G = "x"
+S = "vss"
+B = "vss"
+
+[devices.MN1]
+type = "nmos"
+row = 1
+w = 1.0
+l = 0.13
+D = "y1"
+G = "x"
+S = "vss"
+B = "vss"
+
+[devices.MN2]
+type = "nmos"
+row = 1
+w = 2.0
+l = 0.13
+nf = 2
+D = "y2"
+G = "y1"
+S = "vss"
+B = "vss"
+
+[devices.MN3]
+type = "nmos"
+row = 1
+w = 5.0
+l = 0.13
+nf = 2
+D = "gate"
+G = "y2"
+S = "vss"
+B = "vss"
+
+[devices.MP1]
+type = "pmos"
+row = 2
+w = 2.0
+l = 0.13
+D = "y1"
+G = "x"
+S = "vdd"
+B = "vdd"
+
+[devices.MP2]
+type = "pmos"
+row = 2
+w = 4.0
+l = 0.13
+nf = 2
+D = "y2"
+G = "y1"
+S = "vdd"
+B = "vdd"
+
+[devices.MP3]
+type = "pmos"
+row = 2
+w = 7.5
+l = 0.13
+nf = 8
+D = "gate"
+G = "y2"
+S = "vdd"
+B = "vdd"
