@@ -179,6 +179,16 @@ def build(pfile) -> Cell:
         for t_ in trs:
             cut_array(top, "Via1", Box(sx0, t_.y0, sx0 + block.JW, t_.y1), 0.0)
 
+    # ---- areas for the datasheet: the main clamp rows versus everything that detects
+    det = Box(g_x1, rows_top, r_x0, blk.y1)
+    if "cap" in p:
+        det = det.union(Box(b.x0, b.y0, t.x1, b.y1))
+    top.info = {"cell_area_um2": round(width * f.height, 1),
+                "main_area_um2": round((r_x0 - g_x0) * (rows_top - ROW_Y0), 1),
+                "detector_area_um2": round(det.w * det.h, 1),
+                "main_w_um": m["w"] * m["nf"] * m["rows"], "main_l_um": m["l"],
+                "width_um": width}
+
     # ---- spines to the ring
     gnd_top = max([b.y1 for b in f.buses_of(gnd, "Metal3")] + [t.y1 for t in blk.tracks.get(gnd, [])])
     rail_top = max([b.y1 for b in f.buses_of(rail, "Metal3")] + [t.y1 for t in blk.tracks.get(rail, [])])

@@ -1,6 +1,6 @@
 """Command line: python -m linkpad.cli <step> [cells...]
 
-steps: build drc lvs pex views all report.  Every output goes to build/<cell>/;
+steps: build drc lvs pex views measure all report.  Every output goes to build/<cell>/;
 the committed views (LEF, Verilog) are written into cells/<cell>/ by `views`."""
 from __future__ import annotations
 
@@ -36,6 +36,8 @@ def build(name):
     tmp = d / f"{name}.gds.part"
     write_gds(top, tmp)
     tmp.replace(d / f"{name}.gds")        # never a half-written GDS under the real name
+    if hasattr(top, "info"):
+        (d / "layout.json").write_text(json.dumps(top.info, indent=1))
     return top
 
 
@@ -61,6 +63,31 @@ def pex(name):
     return run_pex(gds(name), name, BUILD / name / "pex")
 
 
+def measure(name, corners=("tt", "ss")):
+    """Extraction, then the clamp benches at each corner -> build/<name>/figures.json."""
+    from linkpad.verify.clamp_measure import measure as m
+    px = pex(name)
+    r = m(name, px, BUILD / name / "meas", corners)
+    r["pex"] = {"seconds": round(px.seconds, 1), "resistors": px.n_r, "capacitors": px.n_c}
+    (BUILD / name / "figures.json").write_text(json.dumps(r, indent=1))
+    return r
+
+
+def kit(domain):
+    """The kit's own clamp (pre-layout) on the same benches -> build/kit_<domain>.json."""
+    import subprocess
+    out = BUILD / f"kit_{domain}.json"
+    if not out.exists():
+        bench = ROOT / "cells" / "clamp_sim" / "bench.py"
+        r = subprocess.run([sys.executable, str(bench), "--kit", "vdd" if domain == "lv" else "iovdd",
+                            "--domain", domain, "--build", str(BUILD / f"kit_{domain}"),
+                            "--json", str(out) + ".part"], capture_output=True, text=True)
+        if r.returncode != 0:
+            raise RuntimeError(f"kit bench failed: {r.stderr[-2000:]}")
+        Path(str(out) + ".part").replace(out)
+    return json.loads(out.read_text())
+
+
 def views(name, write=True):
     """LEF and Verilog text regenerated from the drawn cell; written into cells/<name>/."""
     from linkpad.views.lef import pin_rects, write_lef, write_verilog
@@ -78,13 +105,18 @@ def views(name, write=True):
 def main(argv):
     if not argv:
         raise SystemExit(__doc__)
-    step, names = argv[0], argv[1:] or cells()
-    steps = {"build": build, "drc": drc, "lvs": lvs, "pex": pex, "views": views}
+    step, names = argv[0], argv[1:] or ([] if argv[0] == 'kit' else cells())
+    steps = {"build": build, "drc": drc, "lvs": lvs, "pex": pex, "views": views, "measure": measure}
     out = {}
     if step == "all":
-        todo = ["build", "views", "drc", "lvs", "pex"]
+        todo = ["build", "views", "drc", "lvs", "measure"]
     elif step in steps:
         todo = [step]
+    elif step == "kit":
+        for dom in (names or ["lv", "hv"]):
+            kit(dom)
+            print(f"kit clamp {dom}: build/kit_{dom}.json")
+        return 0
     elif step == "report":
         from linkpad import report
         report.main()

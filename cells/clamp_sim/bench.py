@@ -128,7 +128,7 @@ def cdl_to_spice(cdl_text, finger_w=10e-6):
         pre-layout junction area/perimeter estimate reflects a fingered device)
     C<n> t b cap_cmim w=.. l=..          ->  XC<n> t b cap_cmim w=.. l=..
     R<n> a b sub rppd w=.. l=..          ->  XR<n> a b sub rppd w=.. l=..
-    ptap1/ntap1 lines are dropped (bulk is modelled by the MOS bulk terminal / sub!).
+    ptap1/ntap1 lines become 1 ohm resistors between their two nets (well nets stay tied).
     """
     out = ["* converted from CDL by linkpad cells/clamp_sim/bench.py cdl_to_spice()"]
     for line in _join_continuations(cdl_text):
@@ -157,7 +157,10 @@ def cdl_to_spice(cdl_text, finger_w=10e-6):
             elif model is None:
                 nodes.append(t)
         if model in DROP_DEVS:
-            out.append("* dropped tap: " + s)
+            # a tap joins its two nets (e.g. iovdd and a PMOS well net nw_pu): keep that
+            # connection as 1 ohm, or every PMOS with its own well net floats its bulk
+            out.append("* tap as 1 ohm: " + s)
+            out.append("R%s %s %s 1" % (tok[0], nodes[0], nodes[1]))
             continue
         name = tok[0]
         xname = name if name[0] in "xX" else "X" + name
@@ -284,6 +287,13 @@ class Dut:
         self.gate = gate  # hierarchical path inside the cell, e.g. "gate" or "xpad.ngate"
         self.extra = extra
 
+    def extra_ports(self):
+        """Ports after <rail> <gnd> (e.g. pass-through ring buses) get private floating nets."""
+        m = re.search(r"^\s*\.subckt\s+%s\s+([^\n]*)$" % re.escape(self.cell), self.netlist,
+                      re.I | re.M)
+        n = len(m.group(1).split()) if m else 2
+        return ["xport_nc%d" % i for i in range(n - 2)]
+
     def header(self, corner, title):
         return "\n".join([
             "* %s" % title,
@@ -292,7 +302,7 @@ class Dut:
             "Vsub sub! 0 0",
             self.extra,
             self.netlist,
-            "Xdut rail 0 %s" % self.cell,
+            "Xdut rail 0 %s%s %s" % (" ".join([""] + self.extra_ports()), "", self.cell),
             ".options gmin=1e-15 abstol=1e-14 reltol=1e-4 method=gear",
         ]) + "\n"
 
@@ -517,7 +527,7 @@ def make_dut(args):
             model = model or mc[0]
             l = l or mc[2]
             gate = gate or mc[3]
-        text = cdl_to_spice(text)
+        text = cdl_to_spice(text, finger_w=args.finger_w)
     extra = ""
     if args.include:
         for inc in args.include:
@@ -539,6 +549,9 @@ def main(argv=None):
     ap.add_argument("--vth-model")
     ap.add_argument("--vth-l", type=float, help="main clamp L in metres")
     ap.add_argument("--include", action="append", help="extra netlist text (e.g. wrappers)")
+    ap.add_argument("--finger-w", type=float, default=10e-6,
+                    help="finger width used to set ng in cdl_to_spice (1 => ng=1 everywhere; "
+                         "ng=200 hv main clamps abort the 1.33 A transient in ngspice 45)")
     ap.add_argument("--tests", default="leak,esd,iforce,ramp")
     ap.add_argument("--build", default=DEFAULT_BUILD)
     ap.add_argument("--tag")

@@ -14,17 +14,17 @@ CELLS = os.path.abspath(os.path.join(HERE, ".."))
 # ---- chosen sizes (um) -------------------------------------------------------------------
 CC = {
     "lv": dict(rail="vdd", gnd="vss", n="sg13_lv_nmos", p="sg13_lv_pmos",
-               cw=2.6, cl=2.6,              # cap_cmim detector cap
-               dw=0.5, dl=2.0,              # each diode-connected cascode NMOS
-               sw=1.0, sl=0.13,             # switch NMOS (gate = A)
-               puw=0.3, pul=4.0,            # pull-up PMOS (gate tied to gnd)
+               cw=2.4, cl=2.4,              # cap_cmim detector cap (kit minimum)
+               dw=1.0, dl=2.0,              # each diode-connected cascode NMOS
+               sw=3.0, sl=0.13,             # switch NMOS (gate = A)
+               puw=0.3, pul=6.0,            # pull-up PMOS (gate tied to gnd)
                ipw=60.0, ipl=0.13, inw=10.0, inl=0.13,   # inverter
                mw=2000.0, ml=0.13),         # main clamp
     "hv": dict(rail="iovdd", gnd="iovss", n="sg13_hv_nmos", p="sg13_hv_pmos",
-               cw=2.6, cl=2.6,
-               dw=0.5, dl=2.0,
+               cw=2.4, cl=2.4,
+               dw=2.0, dl=2.0,
                sw=1.0, sl=0.45,
-               puw=0.3, pul=4.0,
+               puw=3.0, pul=1.0,            # NOT converged: see RESULTS.md (hv trade-off)
                ipw=100.0, ipl=0.4, inw=10.0, inl=0.45,
                mw=2000.0, ml=0.45),
 }
@@ -102,6 +102,11 @@ def write_all(cc=CC, rc=RC, outdir=CELLS):
 
 
 if __name__ == "__main__":
-    for p_ in write_all():
+    # Default: write into build/clamp_sim/gen_cdl (the cells/ CDLs are now maintained by the
+    # layout flow, with taps and pass-through ports; never overwrite them by accident).
+    dest = os.path.join(CELLS, "..", "build", "clamp_sim", "gen_cdl")
+    if "--write-cells" in sys.argv:
+        dest = CELLS
+    for p_ in write_all(outdir=os.path.abspath(dest)):
         print(p_)
     sys.exit(0)

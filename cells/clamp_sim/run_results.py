@@ -28,7 +28,8 @@ def run(name, dom, kit):
         cmd += ["--kit", kit]
     else:
         cmd += [os.path.join(CELLS, name, name + ".cdl"), "--cell", name]
-    subprocess.run(cmd, check=True, stdout=subprocess.DEVNULL)
+    if "--reuse" not in sys.argv or not os.path.exists(js):
+        subprocess.run(cmd, check=True, stdout=subprocess.DEVNULL)
     return json.load(open(js))
 
 
@@ -53,10 +54,12 @@ def main():
         for c, x in r["corners"].items():
             e = x["esd"]
             i = x["iforce"]
-            print("| %s | %s | %.3f | %.0f%s | %.2f | %.2f | %.2f / %.2f | %.3g A | %.3g A |" % (
+            itxt = ("ngspice abort" if "error" in i else
+                    "%.2f / %.2f" % (i["vclamp_max"], i["vclamp_end"]))
+            print("| %s | %s | %.3f | %.0f%s | %.2f | %.2f | %s | %.3g A | %.3g A |" % (
                 n, c, x["vth"], e["ontime_ns"], (" (" + e["ontime_note"] + ")")
                 if e["ontime_note"] else "", e["vrail_max"], e["vrail_late_max"],
-                i["vclamp_max"], i["vclamp_end"], x["leak27"], x["leak125"]))
+                itxt, x["leak27"], x["leak125"]))
     print()
     print("| cell | corner | ramp | gate max V | triggers | peak I A | back to 2x leak after ramp end ns |")
     print("|---|---|---|---|---|---|---|")
