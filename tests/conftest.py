@@ -27,3 +27,31 @@ def cached(key, fn):
         out.mkdir(parents=True, exist_ok=True)
         (out / f"{key}.json").write_text(json.dumps(_cache[key], indent=1, default=str))
     return _cache[key]
+
+
+# ---- CI summary: per test, verdict and seconds; damaged twins listed with their check
+_reports = []
+
+
+def pytest_runtest_logreport(report):
+    if report.when == "call" or (report.when == "setup" and report.outcome != "passed"):
+        _reports.append((report.nodeid, report.outcome, report.duration))
+
+
+def pytest_terminal_summary(terminalreporter):
+    if not _reports:
+        return
+    lines = ["# CI report", "", "| test | verdict | seconds |", "|---|---|---|"]
+    for nid, out, dur in sorted(_reports):
+        lines.append(f"| {nid} | {out} | {dur:.1f} |")
+    dmg = [(n, o) for n, o, _ in _reports if any(k in n for k in ("damage", "fault", "damaged", "moved_off",
+                                                                   "catches", "param_", "refused"))]
+    lines += ["", "Damaged copies (each must be caught: a pass here means the check failed on the damage):", ""]
+    lines += [f"- {n}: {'caught' if o == 'passed' else 'NOT CAUGHT'}" for n, o in sorted(dmg)]
+    total = sum(d for _, _, d in _reports)
+    lines += ["", f"{len(_reports)} tests, {sum(o == 'passed' for _, o, _ in _reports)} passed, "
+              f"{total:.0f} s summed over workers.", ""]
+    BUILD.mkdir(parents=True, exist_ok=True)
+    (BUILD / "ci-report.md").write_text("\n".join(lines))
+    terminalreporter.write_line(f"CI report: {BUILD / 'ci-report.md'} ({len(_reports)} tests, "
+                                f"{len(dmg)} damaged copies)")

@@ -229,3 +229,24 @@ def test_fault_switch_gate_contact_removed_fails_lvs(cell):
     ly.write(str(d / f"{cell}.gds"))
     r = run_lvs(d / f"{cell}.gds", ROOT / "cells" / cell / f"{cell}.cdl", d / "lvs")
     assert r.match is False
+
+
+@pytest.mark.parametrize("cell", grouped(CELLS))
+def test_original_not_a_kit_cell(cell):
+    from linkpad.verify.origin import equal_kit_cells
+    built(cell)
+    same, n = equal_kit_cells(cli.gds(cell), cell)
+    assert n > 100 and same == [], same
+
+
+def test_originality_check_catches_a_copied_kit_cell(tmp_path):
+    """Damaged twin: the kit's sg13g2_Filler1000 renamed as if ours is found equal."""
+    from linkpad.pdk import IO_GDS, kit_path
+    from linkpad.verify.origin import equal_kit_cells
+    ly = kdb.Layout()
+    ly.read(str(kit_path(IO_GDS)))
+    c = ly.cell("sg13g2_Filler1000")
+    c.name = "linkpad_fake"
+    ly.write(str(tmp_path / "fake.gds"))
+    same, _ = equal_kit_cells(tmp_path / "fake.gds", "linkpad_fake", libs=("libs.ref/sg13g2_io/gds/sg13g2_io.gds",))
+    assert "sg13g2_Filler1000" in same
