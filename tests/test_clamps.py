@@ -250,3 +250,39 @@ def test_originality_check_catches_a_copied_kit_cell(tmp_path):
     ly.write(str(tmp_path / "fake.gds"))
     same, _ = equal_kit_cells(tmp_path / "fake.gds", "linkpad_fake", libs=("libs.ref/sg13g2_io/gds/sg13g2_io.gds",))
     assert "sg13g2_Filler1000" in same
+
+
+@pytest.mark.xdist_group("linkpad_clamp_cc_lv")
+def test_damage_inner_node_cut_fails_lvs():
+    """Damaged twin: the Via4 cuts under the coupling cap's bottom plate removed, so node a
+    no longer reaches the cap."""
+    cell = "linkpad_clamp_cc_lv"
+    built(cell)
+    d = BUILD / "t_clamps" / "damage_cut"
+    d.mkdir(parents=True, exist_ok=True)
+    ly = kdb.Layout()
+    ly.read(str(cli.gds(cell)))
+    top = ly.cell(cell)
+    mim = kdb.Region(top.begin_shapes_rec(ly.layer(*L("MIM"))))
+    bot = mim.sized(int(0.6 / ly.dbu))           # the Metal5 plate under the MIM
+    via4 = top.shapes(ly.layer(*L("Via4")))
+    cut = [s for s in via4.each() if not (kdb.Region(s.polygon) & bot).is_empty()]
+    assert cut, "no Via4 under the cap"
+    for s in cut:
+        via4.erase(s)
+    ly.write(str(d / f"{cell}.gds"))
+    r = run_lvs(d / f"{cell}.gds", ROOT / "cells" / cell / f"{cell}.cdl", d / "lvs")
+    assert r.match is False
+
+
+@pytest.mark.xdist_group("linkpad_clamp_cc_lv")
+def test_damage_swapped_switch_terminals_fail_lvs(tmp_path):
+    """Damaged twin (schematic side): the switch's drain and gate nets swapped in a CDL copy."""
+    cell = "linkpad_clamp_cc_lv"
+    built(cell)
+    src = (ROOT / "cells" / cell / f"{cell}.cdl").read_text()
+    bad = re.sub(r"^MS b a ", "MS a b ", src, flags=re.M)
+    assert bad != src
+    (tmp_path / "bad.cdl").write_text(bad)
+    r = run_lvs(cli.gds(cell), tmp_path / "bad.cdl", tmp_path / "lvs")
+    assert r.match is False

@@ -1,13 +1,38 @@
-* linkpad_clamp_rc_lv: RC-triggered power-rail ESD clamp (vdd to vss)
-* detector: R0 (rppd) from vdd to x, C0 (cap_cmim) from x to vss; 3 inverters to gate.
-.SUBCKT linkpad_clamp_rc_lv vdd vss
-R0 vdd x sub! rppd w=0.5u l=200u
-C0 x vss cap_cmim w=40u l=40u
-MP1 y1 x vdd vdd sg13_lv_pmos W=2u L=0.13u
+* linkpad_clamp_rc_lv: conventional RC-detector power-rail ESD clamp, 1.2 V (vdd to vss)
+* R0..R18: rppd serpentine (19 x 0.5/10.5 um) from the rail to x; MC: NMOS gate capacitor
+* from x to ground; MP1/MN1, MP2/MN2, MP3/MN3: three inverters x -> y1 -> y2 -> gate;
+* MCL: the main clamp, the same as linkpad_clamp_cc_lv (6 rows x 34 fingers x 10 um).
+* iovdd iovss pass through on the ring buses and touch no device.
+.SUBCKT linkpad_clamp_rc_lv vdd vss iovdd iovss
+R0 vdd r1 sub! rppd w=0.5u l=10.5u
+R1 r1 r2 sub! rppd w=0.5u l=10.5u
+R2 r2 r3 sub! rppd w=0.5u l=10.5u
+R3 r3 r4 sub! rppd w=0.5u l=10.5u
+R4 r4 r5 sub! rppd w=0.5u l=10.5u
+R5 r5 r6 sub! rppd w=0.5u l=10.5u
+R6 r6 r7 sub! rppd w=0.5u l=10.5u
+R7 r7 r8 sub! rppd w=0.5u l=10.5u
+R8 r8 r9 sub! rppd w=0.5u l=10.5u
+R9 r9 r10 sub! rppd w=0.5u l=10.5u
+R10 r10 r11 sub! rppd w=0.5u l=10.5u
+R11 r11 r12 sub! rppd w=0.5u l=10.5u
+R12 r12 r13 sub! rppd w=0.5u l=10.5u
+R13 r13 r14 sub! rppd w=0.5u l=10.5u
+R14 r14 r15 sub! rppd w=0.5u l=10.5u
+R15 r15 r16 sub! rppd w=0.5u l=10.5u
+R16 r16 r17 sub! rppd w=0.5u l=10.5u
+R17 r17 r18 sub! rppd w=0.5u l=10.5u
+R18 r18 x sub! rppd w=0.5u l=10.5u
+MC vss x vss sub! sg13_lv_nmos W=20u L=5u ng=2
 MN1 y1 x vss sub! sg13_lv_nmos W=1u L=0.13u
-MP2 y2 y1 vdd vdd sg13_lv_pmos W=8u L=0.13u
-MN2 y2 y1 vss sub! sg13_lv_nmos W=4u L=0.13u
-MP3 gate y2 vdd vdd sg13_lv_pmos W=60u L=0.13u
-MN3 gate y2 vss sub! sg13_lv_nmos W=10u L=0.13u
-MCL vdd gate vss sub! sg13_lv_nmos W=2000u L=0.13u
-.ENDS linkpad_clamp_rc_lv
+MP1 y1 x vdd nw1 sg13_lv_pmos W=2u L=0.13u
+MN2 y2 y1 vss sub! sg13_lv_nmos W=4u L=0.13u ng=2
+MP2 y2 y1 vdd nw2 sg13_lv_pmos W=8u L=0.13u ng=2
+MN3 gate y2 vss sub! sg13_lv_nmos W=10u L=0.13u ng=2
+MP3 gate y2 vdd nw3 sg13_lv_pmos W=60u L=0.13u ng=8
+MCL vdd gate vss sub! sg13_lv_nmos W=2040u L=0.13u ng=204
+RT1 vss sub! ptap1 A=23.4p P=162u
+RT2 vdd nw1 ntap1 A=0.6p P=4.6u
+RT3 vdd nw2 ntap1 A=1.2p P=8.6u
+RT4 vdd nw3 ntap1 A=2.25p P=15.6u
+.ENDS

@@ -1,0 +1,9 @@
+// linkpad_clamp_cc_hv: power-rail ESD clamp. Behavioural model: supply pins only, no logic;
+// the clamp conducts only during ESD events, which digital simulation does not model.
+`timescale 1ns/1ps
+module linkpad_clamp_cc_hv (iovdd, iovss, vdd, vss);
+    inout iovdd;
+    inout iovss;
+    inout vdd;
+    inout vss;
+endmodule

@@ -206,3 +206,53 @@ rc_lv (rw 0.5; rl = rppd length, cw = MIM side):
 | 200 | 60 | 1002 | 1003 | 0.779 / 0.856 | 1663 / 2907 | 128.5 |
 | 400 | 40 | 1003 | 1003 | 1.003 / 1.078 | 1889 / 3522 | 128.5 |
 | 400 | 60 | 1003 | 1003 | 1.200 / 1.200 | 2824 / 5000 | 128.5 |
+
+## cc_hv: converged with two added devices (helper session 2, pre-layout, bench.py)
+
+**Bench fix first.** `cdl_to_spice()` used to drop ptap1/ntap1 lines. In the layout CDLs every
+PMOS has its own well net (`nw_pu`, `nw_ip`, ...) that is joined to the rail only by its ntap1.
+Dropping the tap left those wells floating. For cc_hv this gave 3.5 nA DC "leakage" instead of
+0.16 nA and changed the transients. Taps now become 1 ohm resistors. **Rerun every earlier figure
+that came from a layout CDL with per-PMOS well nets (cc_lv included).** The gen_cdl tables are
+not affected because their PMOS bulks are the rail.
+
+Why the plain detector fails in hv: hv NMOS Vth hardly depends on L (0.62 V at L=0.45, 0.55 V at
+L=10, tt). So the two-diode cascode stops pulling node a down at about 1.0 V, which is above the
+switch's 0.62 V. After a 2 ns power-on, a sits at 1.06 V at 1 us and 0.94 V at 5 us. A plain
+switch stays on, so the clamp latches. A weaker switch releases, but then tens of nA of rail
+current remain for microseconds (13-34 nA at 5 us against 0.16 nA of leakage). A resistor bleed
+is not possible here: about 10 Mohm is needed, and rhigh gives only about 1.2 Mohm at n=40,
+l<=15.
+
+Fix (`sweep_cchv.py`):
+- MSD: a diode-connected NMOS in the switch's source. It raises the switch's trip level above
+  the cascode's floor.
+- MB: a weak NMOS (0.47/10) from a to ground, gated by b. It conducts only after the switch has
+  released (b high) and then takes a to 0, so the rail current returns to leakage.
+
+This is positive feedback towards OFF only. While the clamp is on, b is low and MB is off. It is
+"an added element", not the plain detector. Soft-supply check (3.3 V through 50 ohm, 2 ns,
+held): the clamp releases at about 2.0 us (tt) / 1.7 us (ss), so it does not latch.
+
+Final sizes (um): C0 cap_cmim 14 x 2.4 (~50 fF); MD1/MD2 0.5/2; MS 4/0.45 (2 fingers);
+MSD 2/0.45; MB 0.47/10; MPU pmos 0.47/10; MIP pmos 97.5/0.4 (13 x 7.5); MIN 10/0.45 (2 x 5);
+MCL 1600/0.45 unchanged.
+
+Results for the layout CDL (`bench.py --tests leak,esd,ramp`; ESD pulse 5 V / 50 ohm):
+| corner | on-time ns | 2 ns power-on: back to 2x leak | 100 ns | 1 us ramp gate max (Vth) | leak 27 C / 125 C |
+|---|---|---|---|---|---|
+| tt | 1003 (held for the whole pulse; rail regulated at 1.2-1.5 V) | 531 ns | 501 ns | 0.208 V (0.618): no trigger | 0.155 nA / 48.7 nA |
+| ss | 1003 (same) | 586 ns | 549 ns | 0.232 V (0.688): no trigger | 0.023 nA / 12.8 nA |
+
+Trade-off (sweep, cw=14, MB 0.47/20): pul 10/12/14 gives on-time ss 717/723/737 ns against a
+2 ns return (ss) of 683/806/930 ns. The pull-up L sets both. MB L=20 -> 10 gives on-time
+856 -> 1003 (tt) and return 618 -> 536 ns. cap.w 4 -> 14 gives on-time 346 -> 856 (tt) at almost
+the same return.
+
+## rc_lv / rc_hv (not finished)
+`sweep_rc.py` (rppd serpentine + NMOS gate capacitor MC) was started. With the 50 ohm ESD
+source, each rc_lv ESD transient takes ~10 min in ngspice 45 because the clamp and source form
+a regulating loop. The sweep was stopped at the time box. Every finished tt point
+(rn 19/29 x 0.5/10.5 rppd, MC 10 x 5..10 x 2..4 fingers) kept the gate above Vth for the whole
+1 us pulse, with the rail at 1.5-2.1 V. The toml and CDL of the rc cells are unchanged (they
+still carry the old cap_cmim line).
