@@ -8,7 +8,7 @@ from linkpad.draw.ring import ring_slice
 from linkpad.draw.via import stack
 from linkpad.rules import rule
 
-KINDS = ("mos", "cmim", "res", "ring")
+KINDS = ("mos", "cmim", "res", "guard", "ring")
 
 
 def build(case: dict) -> Cell:
@@ -54,6 +54,11 @@ def build(case: dict) -> Cell:
         else:
             top.pin("Metal1", "A", a)
             top.pin("Metal1", "B", b)
+    elif kind == "guard":
+        from linkpad.draw.tap import guard_ring
+        sides = guard_ring(top, case["type"], Box(0, 0, case["w"], case["l"]), case["width"],
+                           hv=bool(case.get("hv", False)))
+        top.pin("Metal1", "G", sides[0])
     elif kind == "ring":
         ring_slice(top, int(case["sites"]))
     else:

@@ -23,7 +23,7 @@ R15 r15 r16 sub! rppd w=0.5u l=10.5u
 R16 r16 r17 sub! rppd w=0.5u l=10.5u
 R17 r17 r18 sub! rppd w=0.5u l=10.5u
 R18 r18 x sub! rppd w=0.5u l=10.5u
-MC iovss x iovss sub! sg13_hv_nmos W=20u L=10u ng=2
+MC iovss x iovss sub! sg13_hv_nmos W=40u L=10u ng=2
 MN1 y1 x iovss sub! sg13_hv_nmos W=1u L=0.45u
 MP1 y1 x iovdd nw1 sg13_hv_pmos W=2u L=0.4u
 MN2 y2 y1 iovss sub! sg13_hv_nmos W=4u L=0.45u ng=2
@@ -31,7 +31,7 @@ MP2 y2 y1 iovdd nw2 sg13_hv_pmos W=8u L=0.4u ng=2
 MN3 gate y2 iovss sub! sg13_hv_nmos W=10u L=0.45u ng=2
 MP3 gate y2 iovdd nw3 sg13_hv_pmos W=100u L=0.4u ng=10
 MCL iovdd gate iovss sub! sg13_hv_nmos W=1600u L=0.45u ng=160
-RT1 iovss sub! ptap1 A=29.4p P=203.2u
+RT1 iovss sub! ptap1 A=32.4p P=223.2u
 RT2 iovdd nw1 ntap1 A=0.6p P=4.6u
 RT3 iovdd nw2 ntap1 A=1.2p P=8.6u
 RT4 iovdd nw3 ntap1 A=3p P=20.6u

@@ -23,7 +23,7 @@ R15 r15 r16 sub! rppd w=0.5u l=10.5u
 R16 r16 r17 sub! rppd w=0.5u l=10.5u
 R17 r17 r18 sub! rppd w=0.5u l=10.5u
 R18 r18 x sub! rppd w=0.5u l=10.5u
-MC vss x vss sub! sg13_lv_nmos W=20u L=5u ng=2
+MC vss x vss sub! sg13_lv_nmos W=20u L=10u ng=2
 MN1 y1 x vss sub! sg13_lv_nmos W=1u L=0.13u
 MP1 y1 x vdd nw1 sg13_lv_pmos W=2u L=0.13u
 MN2 y2 y1 vss sub! sg13_lv_nmos W=4u L=0.13u ng=2

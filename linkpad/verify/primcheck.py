@@ -64,6 +64,8 @@ def run_case(case: dict, root, corners=("tt", "ss"), gds_hook=None) -> dict:
     cdl.write_text(case["cdl"])
     lv = run_lvs(gds, cdl, d / "lvs")
     out["lvs"], out["t_lvs"] = lv.match, lv.seconds
+    if case["kind"] not in ("mos", "res", "cmim"):      # ties: DRC and LVS are the figures
+        return out
     px = run_pex(gds, case["id"], d / "pex")
     out["t_pex"], out["pex_r"], out["pex_c"] = px.seconds, px.n_r, px.n_c
     sch = cdlmod.to_ngspice(case["cdl"], str(cdl))

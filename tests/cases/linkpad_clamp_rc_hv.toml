@@ -32,7 +32,7 @@ B = "x"
 [devices.MC]         # gate capacitor
 type = "nmos"
 row = 1
-w = 10.0
+w = 20.0
 l = 10.0
 nf = 2
 D = "iovss"

@@ -31,8 +31,9 @@ B = "x"
 
 [devices.MC]         # gate capacitor
 type = "nmos"
+row = 1
 w = 10.0
-l = 5.0
+l = 10.0
 nf = 2
 D = "vss"
 G = "x"
@@ -41,7 +42,7 @@ B = "vss"
 
 [devices.MN1]
 type = "nmos"
-row = 1
+row = 2
 w = 1.0
 l = 0.13
 D = "y1"
@@ -51,7 +52,7 @@ B = "vss"
 
 [devices.MN2]
 type = "nmos"
-row = 1
+row = 2
 w = 2.0
 l = 0.13
 nf = 2
@@ -62,7 +63,7 @@ B = "vss"
 
 [devices.MN3]
 type = "nmos"
-row = 1
+row = 2
 w = 5.0
 l = 0.13
 nf = 2
@@ -73,7 +74,7 @@ B = "vss"
 
 [devices.MP1]
 type = "pmos"
-row = 2
+row = 3
 w = 2.0
 l = 0.13
 D = "y1"
@@ -83,7 +84,7 @@ B = "vdd"
 
 [devices.MP2]
 type = "pmos"
-row = 2
+row = 3
 w = 4.0
 l = 0.13
 nf = 2
@@ -94,7 +95,7 @@ B = "vdd"
 
 [devices.MP3]
 type = "pmos"
-row = 2
+row = 3
 w = 7.5
 l = 0.13
 nf = 8

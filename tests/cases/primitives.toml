@@ -344,3 +344,43 @@ sites = 2
 id = "ring_80"
 kind = "ring"
 sites = 80
+
+[[case]]
+id = "guard_p"
+kind = "guard"
+type = "p"
+w = 4.0
+l = 4.0
+width = 0.5
+cdl = """
+.SUBCKT guard_p G
+R0 G sub! ptap1 A=9p P=36u
+.ENDS
+"""
+
+[[case]]
+id = "guard_n"
+kind = "guard"
+type = "n"
+w = 6.0
+l = 3.0
+width = 0.4
+cdl = """
+.SUBCKT guard_n G
+R0 G well ntap1 A=7.84p P=39.2u
+.ENDS
+"""
+
+[[case]]
+id = "guard_n_hv"
+kind = "guard"
+type = "n"
+hv = true
+w = 10.0
+l = 10.0
+width = 1.0
+cdl = """
+.SUBCKT guard_n_hv G
+R0 G well ntap1 A=44p P=88u
+.ENDS
+"""

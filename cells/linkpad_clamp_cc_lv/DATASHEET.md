@@ -3,7 +3,7 @@
 Capacitance-coupled power-rail ESD clamp between `vdd` and `vss` (1.2 V, sg13_lv devices), a 30 um x 180 um slice of the sg13g2_io ring (LEF: `linkpad_clamp_cc_lv.lef`, CLASS BLOCK on sg13g2_ioSite).
 
 Main clamp NMOS: W = 2040 um, L = 0.13 um. Cell area 5400 um^2; detector (everything but the main clamp) 1028 um^2.
-Detector area, cc / rc: 1028 / 1563 um^2 = 66 % (target <= 25 %).
+Detector area, cc / rc: 1028 / 1900 um^2 = 54 % (target <= 25 %).
 
 ## Measured (Magic extraction with R and C, ngspice 45, kit models)
 
