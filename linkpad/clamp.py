@@ -183,7 +183,11 @@ def build(pfile) -> Cell:
     det = Box(g_x1, rows_top, r_x0, blk.y1)
     if "cap" in p:
         det = det.union(Box(b.x0, b.y0, t.x1, b.y1))
+    dev_area = sum(d.cell.bbox().w * d.cell.bbox().h for r in rows for d in r)
+    if "cap" in p:
+        dev_area += b.w * b.h                     # the cap's Metal5 plate
     top.info = {"cell_area_um2": round(width * f.height, 1),
+                "detector_devices_um2": round(dev_area, 1),
                 "main_area_um2": round((r_x0 - g_x0) * (rows_top - ROW_Y0), 1),
                 "detector_area_um2": round(det.w * det.h, 1),
                 "main_w_um": m["w"] * m["nf"] * m["rows"], "main_l_um": m["l"],

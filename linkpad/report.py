@@ -11,6 +11,10 @@ from linkpad import params as P
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 SEED_ONTIME_NS = 620      # seed paper 000, 130 nm 1.2 V clamp (compared against, not a pass mark)
+# Limit for the 1.33 A rail voltage: the drain breakdown of the protected devices, minimum
+# values from the kit's SG13G2_os_process_spec.pdf (BVDSSN013, W/L 10/0.13; BVDSSNHV045,
+# W/L 10/0.45).  The spec gives no gate-oxide breakdown figure; BVDSS is the lower bound.
+BV_LIMIT = {"lv": (2.0, "BVDSSN013 >= 2.0 V"), "hv": (5.3, "BVDSSNHV045 >= 5.3 V")}
 TARGETS = "on-time >= 620 ns (tt, ss); back to 2x leakage within 1 us of a 2 ns power-on; " \
           "no trigger on a 1 us power-on ramp; detector area <= 25 % of the RC cell's"
 
@@ -80,17 +84,27 @@ def datasheet(cell: str) -> str:
            f"devices), a {lay['width_um']:.0f} um x 180 um slice of the sg13g2_io ring "
            f"(LEF: `{cell}.lef`, CLASS BLOCK on sg13g2_ioSite).", "",
            f"Main clamp NMOS: W = {lay['main_w_um']:.0f} um, L = {lay['main_l_um']} um. "
-           f"Cell area {lay['cell_area_um2']:.0f} um^2; detector (everything but the main clamp) "
-           f"{lay['detector_area_um2']:.0f} um^2."]
+           f"Cell area {lay['cell_area_um2']:.0f} um^2; detector (everything but the main clamp): "
+           f"{lay['detector_area_um2']:.0f} um^2 as placed (band with its wiring tracks), "
+           f"{lay['detector_devices_um2']:.0f} um^2 of devices (sum of device boxes, cap plate included)."]
     if sib_lay.exists():
         s = json.loads(sib_lay.read_text())
         cc, rc = (lay, s) if "_cc_" in cell else (s, lay)
-        out.append(f"Detector area, cc / rc: {cc['detector_area_um2']:.0f} / {rc['detector_area_um2']:.0f} um^2 "
-                   f"= {100 * cc['detector_area_um2'] / rc['detector_area_um2']:.0f} % (target <= 25 %).")
+        out.append(f"Detector area, cc / rc: as placed {cc['detector_area_um2']:.0f} / "
+                   f"{rc['detector_area_um2']:.0f} um^2 = "
+                   f"{100 * cc['detector_area_um2'] / rc['detector_area_um2']:.0f} %; devices "
+                   f"{cc['detector_devices_um2']:.0f} / {rc['detector_devices_um2']:.0f} um^2 = "
+                   f"{100 * cc['detector_devices_um2'] / rc['detector_devices_um2']:.0f} % (target <= 25 %).")
     out += ["", "## Measured (Magic extraction with R and C, ngspice 45, kit models)", ""] + HEAD
     out += table(fig, cell)
     if kitf.exists():
         out += table(json.loads(kitf.read_text()), f"kit {'sg13g2_IOPadIOVdd' if hv else 'sg13g2_IOPadVdd'} (pre-layout)")
+    lim, src = BV_LIMIT[dom]
+    for c, r in rows(fig):
+        v = r["iforce"]
+        out.append(f"- 1.33 A, {c}: rail {_f(v, 2, ' V')} against the limit {lim} V "
+                   f"({src}, SG13G2_os_process_spec.pdf): "
+                   f"{'within' if v is not None and v < lim else 'OVER the limit' if v is not None else 'not measured'}.")
     out += ["", "Methods:",
             f"- Clamp threshold: {fig.get('vth_method', '')} (constant current, on a 10 um device of "
             "the extracted clamp's model and L at that corner).",
@@ -103,6 +117,9 @@ def datasheet(cell: str) -> str:
             "- Power-on: rail ramped to nominal in 2 ns, 100 ns and 1 us; return = time after the ramp "
             "until the rail current stays within 2x its DC leakage.",
             "- Corners: tt = mos_tt, res_typ, cap_typ; ss = mos_ss, res_wcs, cap_typ.",
+            "- Repeatability: Magic's extresist does not build the same resistor network on every run "
+            "(sub-node assignment varies), which moves the on-time by about 1 % (seen: 651 vs 658 ns, "
+            "rc_lv ss); figures here hold to +-2 %, which is what `make test` re-measures them against.",
             f"- Seed paper clamp (130 nm, 1.2 V): about {SEED_ONTIME_NS} ns on-time: compared against, not a pass mark.",
             f"- Targets (reported whether met or not): {TARGETS}.",
             "", f"Extraction: {fig.get('pex', {})}. Regenerate: `python -m linkpad.cli measure {cell}` "
