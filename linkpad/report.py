@@ -117,6 +117,8 @@ def datasheet(cell: str) -> str:
             "- Power-on: rail ramped to nominal in 2 ns, 100 ns and 1 us; return = time after the ramp "
             "until the rail current stays within 2x its DC leakage.",
             "- Corners: tt = mos_tt, res_typ, cap_typ; ss = mos_ss, res_wcs, cap_typ.",
+            "- The ESD-like and 1.33 A transients carry a 1e14 ohm shunt on every node (ngspice "
+            "rshunt) so that no extraction makes them abort; leakage and power-on run without it.",
             "- Repeatability: Magic's extresist does not build the same resistor network on every run "
             "(sub-node assignment varies), which moves the on-time by about 1 % (seen: 651 vs 658 ns, "
             "rc_lv ss); figures here hold to +-2 %, which is what `make test` re-measures them against.",

@@ -18,7 +18,7 @@ def ring():
     p = subprocess.run([sys.executable, str(ROOT / "blocks" / "ring_clamps" / "ring.py"), "all"],
                        cwd=ROOT, env=env, capture_output=True, text=True)
     (BUILD / "ring_test.log").write_text(p.stdout + p.stderr)
-    res = json.loads((BUILD / "ring_clamps" / "results.json").read_text())
+    res = json.loads((ROOT / "build" / "ring_clamps" / "results.json").read_text())
     return p.returncode, res
 
 
@@ -38,7 +38,8 @@ def test_ring_supplies_by_abutment(ring):
 @pytest.mark.xdist_group("ring")
 def test_ring_drc_zero_on_linkpad_cells(ring):
     rc, res = ring
-    assert res["drc"]["linkpad_markers"] == 0
+    assert res["drc"]["linkpad_markers"] == [], res["drc"]["linkpad_markers"][:5]
+    assert res["drc"]["count"] > 0     # the run did find the platform bondpad markers: DRC really ran
 
 
 @pytest.mark.xdist_group("ring")

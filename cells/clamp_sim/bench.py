@@ -49,6 +49,12 @@ CORNERS = {
     "ss": {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_typ"},
 }
 RAMPS = [2e-9, 100e-9, 1e-6]
+# ESD-like and forced-current transients only: a 1e14 ohm shunt on every node. Some Magic
+# extractions leave nodes that make the large-signal transient abort ("timestep too small");
+# the shunt carries at most tens of pA, nothing beside the mA..A these benches measure (seen:
+# rc_hv tt on-time 269.4 ns with it, 269 ns on an extraction that converged without it).
+# Leakage and power-on benches, which measure pA..nA currents, run without it.
+SHUNT = ".options rshunt=1e14"
 ID_PER_SQ = 100e-9  # threshold current per W/L square
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
@@ -340,16 +346,23 @@ def threshold(model, l, corner, build, temp=27):
 
 def bench_esd(dut, dom, corner, vth, build, tag):
     v = DOMAINS[dom]["vesd"]
-    deck = dut.header(corner, "ESD-like pulse %g V" % v) + "\n".join([
-        "Vp src 0 PULSE(0 %g 10n 2n 2n 1u 10u)" % v,
-        "Rs src rail 50",
-        ".control",
-        "tran 0.2n 1.3u 0 2n",
-        "wrdata %s_esd.dat v(rail) %s i(Vp)" % (tag, dut.gnode),
-        ".endc",
-        ".end",
-    ])
-    run_ngspice(deck, tag + "_esd", build)
+    def deck(tmax):
+        return dut.header(corner, "ESD-like pulse %g V" % v) + "\n".join([
+            SHUNT,
+            "Vp src 0 PULSE(0 %g 10n 2n 2n 1u 10u)" % v,
+            "Rs src rail 50",
+            ".control",
+            "tran 0.2n 1.3u 0 %s" % tmax,
+            "wrdata %s_esd.dat v(rail) %s i(Vp)" % (tag, dut.gnode),
+            ".endc",
+            ".end",
+        ])
+    try:
+        run_ngspice(deck("2n"), tag + "_esd", build)
+    except RuntimeError:
+        # convergence fallback: some Magic extractions make this transient abort
+        # ("timestep too small") at a 2 ns step ceiling; rerun once with a 0.5 ns ceiling
+        run_ngspice(deck("0.5n"), tag + "_esd", build)
     t, (vr, vg, ip) = read_wrdata(os.path.join(build, tag + "_esd.dat"))
     # on-time: from first rising crossing of vth to the first falling crossing after it
     t_on = t_off = None
@@ -384,6 +397,7 @@ def _interp(t0, t1, y0, y1, y):
 
 def bench_iforce(dut, dom, corner, build, tag, amps=1.33, width=150e-9):
     deck = dut.header(corner, "forced current %g A" % amps) + "\n".join([
+        SHUNT,
         "Ip 0 rail PULSE(0 %g 10n 2n 2n %g 10u)" % (amps, width),
         ".control",
         "tran 0.1n 250n 0 1n",

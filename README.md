@@ -12,6 +12,11 @@ comparison) and the primitives they are drawn from. LVDS cells come next.
                  # then the datasheets (cells/<cell>/DATASHEET.md) and docs/primitives.md
     make test    # the test suite (what .ci/run calls); every test asserts a measured figure or a verdict
 
+`make test` on a clean clone took 13 min 15 s wall with `JOBS=2` on this 8-core host
+(47 min of CPU; expect roughly 25-35 min on a 2-core CI machine), the pad-ring chip included.
+Its summary (per test: verdict, seconds; per damaged copy: caught or not) is written to
+`build/tests/ci-report.md`; a copy is kept in `docs/ci-report.md`.
+
 Other targets: `make ring` (the pad-ring test chip of blocks/ring_clamps, OpenROAD flow,
 about 6 min on 2 cores), `make drc|lvs|pex|views CELL=<cell>`, `make report`, `make clean`.
 Everything generated goes to `build/` (ignored): GDS, extraction, raw files, routed results.

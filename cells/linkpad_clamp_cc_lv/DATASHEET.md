@@ -22,8 +22,9 @@ Methods:
 - 1.33 A (the peak of a 2 kV HBM) forced into the rail for 150 ns; the limit to compare with is the gate oxide of the protected 1.2 V devices (PSP has no breakdown or snapback: model figures only).
 - Power-on: rail ramped to nominal in 2 ns, 100 ns and 1 us; return = time after the ramp until the rail current stays within 2x its DC leakage.
 - Corners: tt = mos_tt, res_typ, cap_typ; ss = mos_ss, res_wcs, cap_typ.
+- The ESD-like and 1.33 A transients carry a 1e14 ohm shunt on every node (ngspice rshunt) so that no extraction makes them abort; leakage and power-on run without it.
 - Repeatability: Magic's extresist does not build the same resistor network on every run (sub-node assignment varies), which moves the on-time by about 1 % (seen: 651 vs 658 ns, rc_lv ss); figures here hold to +-2 %, which is what `make test` re-measures them against.
 - Seed paper clamp (130 nm, 1.2 V): about 620 ns on-time: compared against, not a pass mark.
 - Targets (reported whether met or not): on-time >= 620 ns (tt, ss); back to 2x leakage within 1 us of a 2 ns power-on; no trigger on a 1 us power-on ramp; detector area <= 25 % of the RC cell's.
 
-Extraction: {'seconds': 0.7, 'resistors': 91, 'capacitors': 63}. Regenerate: `python -m linkpad.cli measure linkpad_clamp_cc_lv` then `python -m linkpad.cli report`.
+Extraction: {'seconds': 0.9, 'resistors': 91, 'capacitors': 63}. Regenerate: `python -m linkpad.cli measure linkpad_clamp_cc_lv` then `python -m linkpad.cli report`.
