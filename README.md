@@ -12,8 +12,8 @@ comparison) and the primitives they are drawn from. LVDS cells come next.
                  # then the datasheets (cells/<cell>/DATASHEET.md) and docs/primitives.md
     make test    # the test suite (what .ci/run calls); every test asserts a measured figure or a verdict
 
-`make test` on a clean clone took 13 min 15 s wall with `JOBS=2` on this 8-core host
-(47 min of CPU; expect roughly 25-35 min on a 2-core CI machine), the pad-ring chip included.
+`make test` on a clean clone took 15 min 16 s wall with `JOBS=2` on this 8-core host
+(57 min of CPU; expect roughly 30-40 min on a 2-core CI machine), the pad-ring chip included.
 Its summary (per test: verdict, seconds; per damaged copy: caught or not) is written to
 `build/tests/ci-report.md`; a copy is kept in `docs/ci-report.md`.
 
