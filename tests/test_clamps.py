@@ -80,6 +80,14 @@ def test_views_match_committed(cell):
     assert v == (ROOT / "cells" / cell / f"{cell}.v").read_text(), "Verilog differs: run make views"
 
 
+def test_views_check_catches_a_stale_lef():
+    """Damaged twin: a committed LEF one micron narrower than the drawing differs."""
+    cell = CELLS[0]
+    lef, _ = cli.views(cell, write=False)
+    stale = lef.replace("SIZE 30.000 BY", "SIZE 29.000 BY", 1)
+    assert stale != lef and stale != (ROOT / "cells" / cell / f"{cell}.lef").read_text()
+
+
 def lef_pins_on_shapes(lef_path, gds_path, cell):
     lef = pdk.parse_lef(lef_path)
     m = lef.macros[cell]
@@ -171,20 +179,40 @@ def num(s):
     return float(m.group(0)) if m else None
 
 
-@pytest.mark.parametrize("cell", grouped(CELLS))
-def test_datasheet_figures_remeasured(cell):
-    """The datasheet's on-time, 1.33 A rail voltage and leakage are what the extracted cell gives."""
-    fig = figures(cell)["corners"]
-    rows = datasheet_rows(cell)
-    assert set(rows) == {"tt", "ss"}, "datasheet has no tt/ss rows: run make all"
+def datasheet_mismatches(fig, rows):
+    """Figures (corner, name, measured, datasheet) that the datasheet rows do not hold."""
+    bad = []
     for c in ("tt", "ss"):
         on = fig[c]["esd"]["ontime_ns"]
         # Magic's extresist does not build the same resistor network twice (node names and
         # which device lands on which sub-node vary run to run); the datasheet states the
         # repeatability this gives, EXTRACTION_REPEAT
-        assert on == pytest.approx(num(rows[c][3]), rel=EXTRACTION_REPEAT, abs=2.0), (c, "on-time")
+        if on != pytest.approx(num(rows[c][3]), rel=EXTRACTION_REPEAT, abs=2.0):
+            bad.append((c, "on-time", on, rows[c][3]))
         if "vclamp_max" in fig[c]["iforce"]:
-            assert fig[c]["iforce"]["vclamp_max"] == pytest.approx(num(rows[c][5]), abs=0.01), (c, "1.33 A")
+            v = fig[c]["iforce"]["vclamp_max"]
+            if v != pytest.approx(num(rows[c][5]), abs=0.01):
+                bad.append((c, "1.33 A", v, rows[c][5]))
+    return bad
+
+
+@pytest.mark.parametrize("cell", grouped(CELLS))
+def test_datasheet_figures_remeasured(cell):
+    """The datasheet's on-time and 1.33 A rail voltage are what the extracted cell gives."""
+    fig = figures(cell)["corners"]
+    rows = datasheet_rows(cell)
+    assert set(rows) == {"tt", "ss"}, "datasheet has no tt/ss rows: run make all"
+    assert datasheet_mismatches(fig, rows) == []
+
+
+@pytest.mark.xdist_group("linkpad_clamp_cc_lv")
+def test_datasheet_check_catches_a_wrong_figure():
+    """Damaged twin: a datasheet copy whose ss on-time is 5 % off is refused."""
+    cell = "linkpad_clamp_cc_lv"
+    fig = figures(cell)["corners"]
+    rows = {c: list(r) for c, r in datasheet_rows(cell).items()}
+    rows["ss"][3] = f"{num(rows['ss'][3]) * 1.05:.0f}"
+    assert [b[:2] for b in datasheet_mismatches(fig, rows)] == [("ss", "on-time")]
 
 
 @pytest.mark.xdist_group("linkpad_clamp_cc_lv")

@@ -26,7 +26,6 @@ import shutil
 import subprocess
 import sys
 import time
-import xml.etree.ElementTree as ET
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -34,7 +33,7 @@ ROOT = HERE.parent.parent
 sys.path.insert(0, str(ROOT))
 
 from linkpad import cli                       # noqa: E402
-from linkpad.verify.drc import run_drc        # noqa: E402
+from linkpad.verify.drc import lyrdb_items, run_drc   # noqa: E402
 from linkpad.verify.lvs import run_lvs        # noqa: E402
 
 OUT = ROOT / "build" / "ring_clamps"
@@ -373,32 +372,25 @@ def attribute_markers(gds, run_dir):
                 grid.setdefault((gx, gy), []).append((inst.cell.name, ib))
     memo = {}
     out = []
-    for f in sorted(Path(run_dir).glob("*.lyrdb")):
-        root = ET.parse(f).getroot()
-        items = root.find("items")
-        if items is None:
-            continue
-        for it in items.findall("item"):
-            rule = (it.findtext("category") or "?").strip("'")
-            cname = (it.findtext("cell") or top.name).strip("'").split(":")[0]
-            vals = " ".join(v.text or "" for v in it.iter("value"))
-            bb = _marker_boxes(vals)
-            boxes = []
-            if bb is not None:
-                b = kdb.DBox(*bb)
-                ci = ly.cell_by_name(cname) if ly.has_cell(cname) else top.cell_index()
-                for t in _paths_to_top(ly, top, ci, memo):
-                    boxes.append(b if t is None else b.transformed(t))
-            owners = set()
-            for b in boxes:
-                for gx in range(int(b.left // G), int(b.right // G) + 1):
-                    for gy in range(int(b.bottom // G), int(b.top // G) + 1):
-                        for name, ib in grid.get((gx, gy), ()):
-                            if ib.overlaps(b) or ib.touches(b):
-                                owners.add(name)
-            owners = sorted(owners) or [top.name]
-            lp = any(o.startswith("linkpad_") for o in owners) or cname.startswith("linkpad_")
-            out.append((rule, cname, owners, lp, [round(x, 3) for x in (boxes[0].left, boxes[0].bottom, boxes[0].right, boxes[0].top)] if boxes else None))
+    for rule, cname, vals in lyrdb_items(run_dir):
+        cname = (cname or top.name).split(":")[0]
+        bb = _marker_boxes(vals)
+        boxes = []
+        if bb is not None:
+            b = kdb.DBox(*bb)
+            ci = ly.cell_by_name(cname) if ly.has_cell(cname) else top.cell_index()
+            for t in _paths_to_top(ly, top, ci, memo):
+                boxes.append(b if t is None else b.transformed(t))
+        owners = set()
+        for b in boxes:
+            for gx in range(int(b.left // G), int(b.right // G) + 1):
+                for gy in range(int(b.bottom // G), int(b.top // G) + 1):
+                    for name, ib in grid.get((gx, gy), ()):
+                        if ib.overlaps(b) or ib.touches(b):
+                            owners.add(name)
+        owners = sorted(owners) or [top.name]
+        lp = any(o.startswith("linkpad_") for o in owners) or cname.startswith("linkpad_")
+        out.append((rule, cname, owners, lp, [round(x, 3) for x in (boxes[0].left, boxes[0].bottom, boxes[0].right, boxes[0].top)] if boxes else None))
     return out
 
 

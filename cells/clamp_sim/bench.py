@@ -91,6 +91,21 @@ def _spice_num(val):
     return num
 
 
+def _split_device(tok):
+    """An element line's tokens -> (nodes, model, params): nodes are the words before
+    the model name, params every key=value."""
+    nodes, model, params = [], None, {}
+    for t in tok[1:]:
+        if "=" in t:
+            k, v = t.split("=", 1)
+            params[k.lower()] = v
+        elif model is None and t.lower() in SUBCKT_DEVS + DROP_DEVS:
+            model = t.lower()
+        elif model is None:
+            nodes.append(t)
+    return nodes, model, params
+
+
 def parse_cdl_devices(cdl_text):
     """Return {subckt: {"ports": [...], "devs": [dict]}} for M/C/R lines of a CDL."""
     cells = {}
@@ -110,17 +125,7 @@ def parse_cdl_devices(cdl_text):
             continue
         if cur is None:
             continue
-        params = {}
-        nodes = []
-        model = None
-        for t in tok[1:]:
-            if "=" in t:
-                k, v = t.split("=", 1)
-                params[k.lower()] = v
-            elif model is None and t.lower() in SUBCKT_DEVS + DROP_DEVS:
-                model = t.lower()
-            elif model is None:
-                nodes.append(t)
+        nodes, model, params = _split_device(tok)
         cells[cur]["devs"].append({"name": tok[0], "nodes": nodes, "model": model,
                                    "params": params})
     return cells
@@ -152,16 +157,7 @@ def cdl_to_spice(cdl_text, finger_w=10e-6):
             else:
                 out.append("* dropped: " + s)
             continue
-        model = None
-        nodes, params = [], {}
-        for t in tok[1:]:
-            if "=" in t:
-                k, v = t.split("=", 1)
-                params[k.lower()] = v
-            elif model is None and t.lower() in SUBCKT_DEVS + DROP_DEVS:
-                model = t.lower()
-            elif model is None:
-                nodes.append(t)
+        nodes, model, params = _split_device(tok)
         if model in DROP_DEVS:
             # a tap joins its two nets (e.g. iovdd and a PMOS well net nw_pu): keep that
             # connection as 1 ohm, or every PMOS with its own well net floats its bulk

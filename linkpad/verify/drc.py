@@ -29,18 +29,20 @@ class DrcResult:
         return self.count == 0
 
 
-def count_lyrdb(run_dir) -> dict:
-    by = collections.Counter()
-    files = list(Path(run_dir).glob("*.lyrdb"))
-    for f in files:
-        root = ET.parse(f).getroot()
-        items = root.find("items")
+def lyrdb_items(run_dir):
+    """Every marker of every .lyrdb in run_dir: (rule, cell, value text)."""
+    for f in sorted(Path(run_dir).glob("*.lyrdb")):
+        items = ET.parse(f).getroot().find("items")
         if items is None:
             continue
         for it in items.findall("item"):
-            cat = (it.findtext("category") or "?").strip("'")
-            by[cat] += 1
-    return dict(by), len(files)
+            yield ((it.findtext("category") or "?").strip("'"), (it.findtext("cell") or "").strip("'"),
+                   " ".join(v.text or "" for v in it.iter("value")))
+
+
+def count_lyrdb(run_dir) -> dict:
+    by = collections.Counter(rule for rule, _, _ in lyrdb_items(run_dir))
+    return dict(by), len(list(Path(run_dir).glob("*.lyrdb")))
 
 
 def run_drc(gds, run_dir, topcell=None, mp=1) -> DrcResult:
