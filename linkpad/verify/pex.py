@@ -1,10 +1,24 @@
 """Parasitic extraction with Magic (kit magicrc): flattened, R and C, as a
-subcircuit whose ports are the cell's pins."""
+subcircuit whose ports are the cell's pins.
+
+Repeatable: the same GDS gives the same netlist, byte for byte, on every run and in every
+folder.  Magic's extresist walks hash tables keyed by memory addresses, so with the kernel's
+address randomisation each run numbered the terminal nodes, ordered the capacitors and even
+reduced some R networks differently (three runs on linkpad_lvds_tx: three netlists, 65 R lines
+apart); ngspice then solved a reordered matrix and an oscillating detector turned the round-off
+into different datasheet figures.  Magic therefore runs with randomisation off (setarch -R),
+with a fixed environment (ENV_KEEP) and relative file names, in a scratch folder whose path
+always has the same length (WORK_ROOT + mkdtemp's fixed-length name): Magic keeps its working
+folder on the heap, so the checkout's path length shifted every later address (lvds_bias, same
+GDS: one netlist from folders of 8..15 characters, another from 43..61).  The results are then
+moved into the caller's run_dir."""
 from __future__ import annotations
 
+import platform
 import re
 import shutil
 import subprocess
+import tempfile
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -22,7 +36,7 @@ class PexResult:
     n_c: int
 
 
-TCL = """gds read {gds}
+TCL = """gds read {top}.gds
 load {top}
 flatten {flat}
 load {flat}
@@ -35,25 +49,46 @@ extresist all
 ext2spice cthresh 0
 ext2spice rthresh 0
 ext2spice extresist on
-ext2spice -o {out}
+ext2spice -o {top}_pex.spice
 quit -noprompt
 """
 
 
-def run_pex(gds, top, run_dir) -> PexResult:
+ENV_KEEP = ("PATH", "HOME", "PDK_ROOT", "PDK")   # Magic's whole environment (see above)
+WORK_ROOT = "/tmp"        # not $TMPDIR: the scratch path's length must not depend on the host
+
+
+def magic_cmd(rc) -> list[str]:
+    """Magic in batch mode, address randomisation off for this process (util-linux setarch)."""
+    return ["setarch", platform.machine(), "-R", "magic", "-dnull", "-noconsole", "-rcfile", str(rc)]
+
+
+def run_pex(gds, top, run_dir, repeatable=True) -> PexResult:
+    """repeatable=False runs Magic as before (randomised addresses, the caller's environment):
+    the damaged copy of the repeatability test, nothing else."""
     run_dir = Path(run_dir)
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     flat = f"{top}_flat"
     out = run_dir / f"{top}_pex.spice"
-    (run_dir / "pex.tcl").write_text(TCL.format(gds=Path(gds).resolve(), top=top, flat=flat,
-                                                out=out.resolve()))
     rc = kit_path("libs.tech/magic/ihp-sg13g2.magicrc")
-    t = time.time()
-    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "pex.tcl"],
-                       cwd=run_dir, env=kit_env(), capture_output=True, text=True, timeout=3600)
-    dt = time.time() - t
+    env = kit_env()
+    cmd = magic_cmd(rc)
+    if repeatable:
+        env = {k: env[k] for k in ENV_KEEP if k in env}
+    else:
+        cmd = cmd[3:]
+    with tempfile.TemporaryDirectory(prefix="linkpad_pex_", dir=WORK_ROOT) as work:
+        work = Path(work)
+        shutil.copyfile(gds, work / f"{top}.gds")
+        (work / "pex.tcl").write_text(TCL.format(top=top, flat=flat))
+        t = time.time()
+        p = subprocess.run(cmd + ["pex.tcl"], cwd=work, env=env,
+                           capture_output=True, text=True, timeout=3600)
+        dt = time.time() - t
+        for f in work.iterdir():
+            shutil.move(str(f), run_dir / f.name)
     (run_dir / "magic.log").write_text(p.stdout + p.stderr)
     if not out.exists():
         raise RuntimeError(f"Magic wrote no netlist (exit {p.returncode}); see {run_dir}/magic.log")
