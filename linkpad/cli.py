@@ -123,10 +123,8 @@ def abut(name):
 
 def liberty(name):
     """cells/<name>/<name>_tt.lib and _ss.lib characterised on the extracted netlist (families
-    whose VIEWS hold 'liberty' and that give `liberty(cell, p, pex, corner, out_dir)`). The
-    committed file is rewritten only when this run's tables differ from it by more than the
-    extraction's repeatability (views.liberty.same_tables); this run's copy is in build/<name>/."""
-    from linkpad.views.liberty import same_tables
+    whose VIEWS hold 'liberty' and that give `liberty(cell, p, pex, corner, out_dir)`); the
+    extraction is repeatable, so a fresh clone writes the committed tables again."""
     fam = family(name)
     if "liberty" not in getattr(fam, "VIEWS", ()):
         return None
@@ -134,9 +132,6 @@ def liberty(name):
     for corner in ("tt", "ss"):
         text = fam.liberty(name, p, pex(name), corner, BUILD / name / f"lib_{corner}")
         out = ROOT / "cells" / name / f"{name}_{corner}.lib"
-        (BUILD / name / f"{name}_{corner}.lib").write_text(text)     # this run's, always
-        if out.exists() and same_tables(out.read_text(), text):
-            continue          # the committed library, within the extraction's repeatability
         tmp = out.with_suffix(".lib.part")
         tmp.write_text(text)
         tmp.replace(out)

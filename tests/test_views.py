@@ -64,26 +64,3 @@ def test_lef_pin_moved_off_shape_is_caught(tmp_path):
     assert bad != src
     (tmp_path / "bad.lef").write_text(bad)
     assert lef_pins_on_shapes(tmp_path / "bad.lef", built(cell), cell) != []
-
-
-# ------------------------------------------------------------------ Liberty kept when repeatable
-def _scaled(text, f):
-    """Every number of the tables (values rows) scaled by f: a fresh run that moved them."""
-    return re.sub(r'"([-0-9., e+]+)"', lambda m: '"' + ", ".join(
-        f"{float(x) * f:.6g}" for x in m.group(1).split(",")) + '"', text)
-
-
-def test_liberty_kept_within_the_extractions_repeatability():
-    """make all leaves a committed Liberty as it is when a fresh characterisation differs only
-    within views.liberty.REPEAT_RTOL (the extraction's run-to-run spread)."""
-    from linkpad.views.liberty import same_tables
-    lib = (ROOT / "cells" / "linkpad_lvds_rx" / "linkpad_lvds_rx_tt.lib").read_text()
-    assert same_tables(lib, _scaled(lib, 1 + 2e-4))
-
-
-def test_liberty_repeatability_check_catches_a_changed_table():
-    """Damaged copies: tables 1 % off, and one pin renamed, are new libraries (rewritten)."""
-    from linkpad.views.liberty import same_tables
-    lib = (ROOT / "cells" / "linkpad_lvds_rx" / "linkpad_lvds_rx_tt.lib").read_text()
-    assert not same_tables(lib, _scaled(lib, 1.01))
-    assert not same_tables(lib, lib.replace("pin (EN)", "pin (ENB)"))

@@ -53,29 +53,9 @@ class LibCell:
 
 
 def _fmt(v) -> str:
-    # 4 significant digits (0.1 ps on a 100 ps delay): the extraction behind the tables
-    # repeats only to about 1e-4 (Magic's extresist; REPEAT_RTOL below), so further digits
-    # are noise. Rounding alone does not keep a fresh table equal to the committed one (a
-    # value near a rounding step still flips): same_tables decides that.
+    # 4 significant digits (0.1 ps on a 100 ps delay): further digits are below what the
+    # extraction resolves (the tables are repeatable bit for bit: linkpad.verify.pex)
     return f"{v:.4g}"
-
-
-# Run-to-run spread of a fresh characterisation on a fresh extraction (Magic's extresist
-# builds a slightly different R network each run): seen up to 1.6e-4 relative (rx tt
-# 0.06182 -> 0.06183 ns), plus one step of the 4th digit (up to 1e-3 relative on 0.1000).
-# A fresh library within this of the committed one is the same library: `make all` then
-# leaves the committed file as it is (same_tables). A design change moves tables by percents.
-REPEAT_RTOL = 2e-3
-_NUM = re.compile(r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?")
-
-
-def same_tables(a: str, b: str, rtol: float = REPEAT_RTOL) -> bool:
-    """True when two Liberty texts differ only in numbers, each within rtol (relative, or
-    absolute below 1e-9)."""
-    if _NUM.sub("#", a) != _NUM.sub("#", b):
-        return False
-    return all(abs(float(x) - float(y)) <= max(rtol * max(abs(float(x)), abs(float(y))), 1e-9)
-               for x, y in zip(_NUM.findall(a), _NUM.findall(b)))
 
 
 def _row(vals) -> str:
