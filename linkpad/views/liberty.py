@@ -12,7 +12,6 @@ Tables: index_1 = input transition (ns), index_2 = total output capacitance (pF)
 """
 from __future__ import annotations
 
-import re
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -152,60 +151,35 @@ def library(name: str, cells: list, voltage: float, temp: float, process: str,
     return "\n".join(L) + "\n"
 
 
-# ------------------------------------------------------------------ reader
-def _block(text: str, start: int) -> tuple[int, int]:
-    """(open, close) indices of the {...} block whose '{' is at or after start."""
-    i = text.index("{", start)
-    depth = 0
-    for j in range(i, len(text)):
-        if text[j] == "{":
-            depth += 1
-        elif text[j] == "}":
-            depth -= 1
-            if depth == 0:
-                return i, j
-    raise ValueError("unbalanced braces")
-
-
-def _nums(s: str) -> list[float]:
-    return [float(x) for x in re.findall(r"[-+]?[0-9.]+(?:[eE][-+]?\d+)?", s)]
+# ------------------------------------------------------------------ reader (liberty-parser)
+def _name(v) -> str:
+    return str(getattr(v, "value", v)).strip('"')
 
 
 def read_table(text: str, cell: str, pin: str, related: str, table: str,
                timing_type: str | None = None):
-    """(index_1, index_2, values[len1][len2]) of one table; KeyError if absent."""
-    m = re.search(rf"cell\s*\(\s*{re.escape(cell)}\s*\)", text)
-    if not m:
+    """(index_1, index_2, values[len1][len2]) of one table, read with liberty-parser; KeyError
+    if absent.  timing_type None matches any arc; 'combinational' also an arc without one."""
+    from liberty.parser import parse_liberty
+    lib = parse_liberty(text)
+    cells = [c for c in lib.get_groups("cell") if _name(c.args[0]) == cell]
+    if not cells:
         raise KeyError(f"no cell {cell}")
-    c0, c1 = _block(text, m.end())
-    ctext = text[c0:c1]
-    m = re.search(rf"pin\s*\(\s*{re.escape(pin)}\s*\)", ctext)
-    if not m:
+    pins = [p for p in cells[0].get_groups("pin") if _name(p.args[0]) == pin]
+    if not pins:
         raise KeyError(f"no pin {pin} in {cell}")
-    p0, p1 = _block(ctext, m.end())
-    ptext = ctext[p0:p1]
-    pos = 0
-    while True:
-        m = re.search(r"timing\s*\(\s*\)", ptext[pos:])
-        if not m:
-            raise KeyError(f"no {table} arc {related}->{pin} in {cell}")
-        t0, t1 = _block(ptext, pos + m.end())
-        ttext = ptext[t0:t1]
-        pos = t1
-        if not re.search(rf'related_pin\s*:\s*"{re.escape(related)}"', ttext):
+    for t in pins[0].get_groups("timing"):
+        if _name(t["related_pin"]) != related:
             continue
-        tt = re.search(r"timing_type\s*:\s*(\w+)", ttext)
-        if timing_type is not None and (tt.group(1) if tt else "combinational") != timing_type:
+        tt = _name(t["timing_type"]) if "timing_type" in t else "combinational"
+        if timing_type is not None and tt != timing_type:
             continue
-        m2 = re.search(rf"\b{table}\s*\(", ttext)
-        if not m2:
-            continue
-        b0, b1 = _block(ttext, m2.end())
-        body = ttext[b0:b1]
-        i1 = _nums(re.search(r"index_1\s*\((.*?)\)", body, re.S).group(1))
-        i2 = _nums(re.search(r"index_2\s*\((.*?)\)", body, re.S).group(1))
-        vals = _nums(re.search(r"values\s*\((.*)\)", body, re.S).group(1))
-        return i1, i2, np.array(vals).reshape(len(i1), len(i2))
+        g = [g for g in t.get_groups(table)]
+        if g:
+            i1 = np.asarray(g[0].get_array("index_1"), float).ravel()
+            i2 = np.asarray(g[0].get_array("index_2"), float).ravel()
+            return i1, i2, np.asarray(g[0].get_array("values"), float).reshape(len(i1), len(i2))
+    raise KeyError(f"no {table} arc {related}->{pin} in {cell}")
 
 
 def lookup(text, cell, pin, related, table, slew, load, timing_type=None) -> float:
