@@ -39,16 +39,16 @@ def _check(path, key, v, spec):
 
 
 MOS_KEYS = {"type": ("enum", ("nmos", "pmos")), "w": ("num", 0.47, 20.0), "l": ("num", 0.13, 20.0),
-            "nf": ("int", 1, 64), "row": ("int", 0, 3), "D": ("str",), "G": ("str",), "S": ("str",),
+            "nf": ("int", 1, 64), "row": ("int", 0, 7), "D": ("str",), "G": ("str",), "S": ("str",),
             "B": ("str",)}
 RES_KEYS = {"type": ("enum", ("rppd", "rsil", "rhigh")), "w": ("num", 0.5, 10.0),
-            "l": ("num", 0.5, 100.0), "n": ("int", 1, 40), "row": ("int", 0, 3), "A": ("str",),
+            "l": ("num", 0.5, 100.0), "n": ("int", 1, 40), "row": ("int", 0, 7), "A": ("str",),
             "B": ("str",)}
 # a substrate tie (ptap1) as a device of its own: a gate that must sit at ground takes its
 # level from the substrate through it, not from the ring's ground bus, whose metal the kit's
 # antenna rules (Ant.b/Ant.e) would count against the gate
 TIE_KEYS = {"type": ("enum", ("ptap",)), "w": ("num", 0.3, 5.0), "l": ("num", 0.3, 5.0),
-            "row": ("int", 0, 3), "A": ("str",)}
+            "row": ("int", 0, 7), "A": ("str",)}
 
 CLAMP_SCHEMA = {
     "cell": {"name": ("str",), "family": ("enum", ("clamp",)), "variant": ("enum", ("cc", "rc")), "hv": ("bool",),

@@ -22,15 +22,15 @@ rail_w = 3.0
 gate_w = 1.0
 
 [cap]               # cap_cmim from rail to node a, in the ring gap above the detector
-w = 5.6
+w = 12.0
 l = 2.4
 plus = "vdd"
 minus = "a"
 
-[devices.MD1]
+[devices.MD1]       # a-bleed, diode-connected, cascode with MD2 (seed form)
 type = "nmos"
-w = 1.0
-l = 2.0
+w = 6.0
+l = 4.0
 D = "a"
 G = "a"
 S = "d1"
@@ -38,16 +38,16 @@ B = "vss"
 
 [devices.MD2]
 type = "nmos"
-w = 1.0
-l = 2.0
+w = 6.0
+l = 4.0
 D = "d1"
 G = "d1"
 S = "vss"
 B = "vss"
 
-[devices.MS]
+[devices.MS]        # switch: pulls b low while a is high
 type = "nmos"
-w = 3.0
+w = 1.5
 l = 0.13
 D = "b"
 G = "a"
@@ -56,6 +56,7 @@ B = "vss"
 
 [devices.MIN]
 type = "nmos"
+row = 1
 w = 5.0
 l = 0.13
 nf = 2
@@ -64,26 +65,46 @@ G = "b"
 S = "vss"
 B = "vss"
 
-[devices.MPU]       # weak always-on pull-up
-type = "pmos"
-row = 2
-w = 0.47
-l = 4.7
+[devices.MX]        # hold path: pulls b low while s is high (rail above the hold level)
+type = "nmos"
+row = 1
+w = 2.0
+l = 0.13
 D = "b"
-G = "gt"
-S = "vdd"
-B = "vdd"
+G = "s"
+S = "vss"
+B = "vss"
 
-[devices.RTG]       # substrate tie for MPU's gate (antenna: not the ring's ground bus)
+[devices.MX2]       # hold enable: keeps eb low while s is high
+type = "nmos"
+row = 1
+w = 8.0
+l = 0.13
+D = "eb"
+G = "s"
+S = "vss"
+B = "vss"
+
+[devices.MSE]       # hold enable: arms (eb low) while the clamp gate is on
+type = "nmos"
+row = 1
+w = 4.0
+l = 0.13
+D = "eb"
+G = "gate"
+S = "vss"
+B = "vss"
+
+[devices.RTG]       # substrate tie for the gates of MPU and MPE (antenna: not the ring's ground bus)
 type = "ptap"
-row = 2
+row = 1
 w = 0.6
 l = 0.6
 A = "gt"
 
 [devices.MIP]
 type = "pmos"
-row = 1
+row = 2
 w = 7.5
 l = 0.13
 nf = 8
@@ -91,6 +112,55 @@ D = "gate"
 G = "b"
 S = "vdd"
 B = "vdd"
+
+[devices.MGP]       # hold enable switch: feeds the level stack while eb is low
+type = "pmos"
+row = 2
+w = 2.0
+l = 0.13
+D = "h"
+G = "eb"
+S = "vdd"
+B = "vdd"
+
+[devices.MPU]       # weak always-on pull-up of b
+type = "pmos"
+row = 3
+w = 0.47
+l = 4.7
+D = "b"
+G = "gt"
+S = "vdd"
+B = "vdd"
+
+[devices.MPE]       # weak always-on pull-up of eb (as MPU: MX2/MSE outweigh it 4x / 2x MX)
+type = "pmos"
+row = 4
+w = 0.47
+l = 4.7
+D = "eb"
+G = "gt"
+S = "vdd"
+B = "vdd"
+
+[devices.MH]        # level stack: diode-connected, in strong inversion (low TC)
+type = "nmos"
+row = 5
+w = 1.0
+l = 2.5
+D = "h"
+G = "h"
+S = "s"
+B = "vss"
+
+[devices.RPD]       # level stack load: 3 x 4.3 um rppd in series (sets the hold level)
+type = "rppd"
+row = 5
+w = 0.5
+l = 4.3
+n = 3
+A = "s"
+B = "vss"
 
 # Target figures (compared with the measured ones by the tests; a miss must stand in UNMET.md).
 # Figure names are those of linkpad.sim.clamp; corner keys: tt/ss/ff at 27 C, or corner@degC.
