@@ -20,7 +20,7 @@ MS b a vss sub! sg13_lv_nmos W=1.5u L=0.13u
 MPU b gt vdd nw_pu sg13_lv_pmos W=0.47u L=4.7u
 RTG gt sub! ptap1 A=0.36p P=2.4u
 MIP gate b vdd nw_ip sg13_lv_pmos W=60u L=0.13u ng=8
-MIN gate b vss sub! sg13_lv_nmos W=10u L=0.13u ng=2
+MIN gate b vss sub! sg13_lv_nmos W=30u L=0.13u ng=6
 MGP h eb vdd nw_gp sg13_lv_pmos W=2u L=0.13u
 MH h h s sub! sg13_lv_nmos W=1u L=2.5u
 RPD0 s r1 sub! rppd w=0.5u l=4.3u

@@ -4,6 +4,12 @@
 * MCL: the main clamp, the same as linkpad_clamp_cc_lv (6 rows x 34 fingers x 10 um).
 * MCM: NMOS Miller cap from the clamp gate to x (inverted while clamping; issue 9): the
 * detector loop no longer oscillates when the RC time runs out (0 dips, was 16 extracted).
+* Hold path (issue 9), as in linkpad_clamp_cc_lv: while the rail stays above the hold level it
+* keeps the clamp on, so a 2 kV HBM capacitor drains with the rail below 2.0 V.  Level stack:
+* MGP (switch), MH (diode-connected) and RPD0..RPD2 (rppd) from vdd to vss; its node s drives
+* MX, which pulls x low (as the discharged RC does).  Enable latch: eb low opens MGP; MSE
+* (gate = clamp gate) arms it, MX2 (gate s) holds it, MPE (weak, gate gt held at ground by
+* the substrate tie RTG) releases it once s falls, so at 1.2 V the stack carries no current.
 * iovdd iovss pass through on the ring buses and touch no device.
 .SUBCKT linkpad_clamp_rc_lv vdd vss iovdd iovss
 R0 vdd r1 sub! rppd w=0.5u l=10.5u
@@ -33,9 +39,27 @@ MP2 y2 y1 vdd nw2 sg13_lv_pmos W=8u L=0.13u ng=2
 MN3 gate y2 vss sub! sg13_lv_nmos W=10u L=0.13u ng=2
 MP3 gate y2 vdd nw3 sg13_lv_pmos W=60u L=0.13u ng=8
 MCM x gate x sub! sg13_lv_nmos W=20u L=2u ng=2
+MGP h eb vdd nw_gp sg13_lv_pmos W=2u L=0.13u
+MH h h s sub! sg13_lv_nmos W=1u L=2.5u
+RPD0 s q1 sub! rppd w=0.5u l=4.3u
+RPD1 q1 q2 sub! rppd w=0.5u l=4.3u
+RPD2 q2 vss sub! rppd w=0.5u l=4.3u
+MX x s vss sub! sg13_lv_nmos W=3u L=0.13u
+MX2 eb s vss sub! sg13_lv_nmos W=8u L=0.13u
+MSE eb gate vss sub! sg13_lv_nmos W=4u L=0.13u
+MPE eb gt vdd nw_pe sg13_lv_pmos W=0.47u L=4.7u
+RTG gt sub! ptap1 A=0.36p P=2.4u
 MCL vdd gate vss sub! sg13_lv_nmos W=2040u L=0.13u ng=204
+* vss ties: each NMOS's tap is its finger width x 0.3 um (merged by the deck: RT1 is those of
+* MC, MN1..MN3, MCM and MCL; RT5..RT8 those of MX, MX2, MSE, MH)
 RT1 vss sub! ptap1 A=26.4p P=182.6u
+RT5 vss sub! ptap1 A=0.9p P=6.6u
+RT6 vss sub! ptap1 A=2.4p P=16.6u
+RT7 vss sub! ptap1 A=1.2p P=8.6u
+RT8 vss sub! ptap1 A=0.3p P=2.6u
 RT2 vdd nw1 ntap1 A=0.6p P=4.6u
 RT3 vdd nw2 ntap1 A=1.2p P=8.6u
 RT4 vdd nw3 ntap1 A=2.25p P=15.6u
+RT9 vdd nw_gp ntap1 A=0.6p P=4.6u
+RT10 vdd nw_pe ntap1 A=0.1905p P=1.87u
 .ENDS

@@ -54,12 +54,12 @@ G = "a"
 S = "vss"
 B = "vss"
 
-[devices.MIN]
+[devices.MIN]       # 6 fingers: holds the gate below the threshold on the 1 us ramp at ff 125 C
 type = "nmos"
 row = 1
 w = 5.0
 l = 0.13
-nf = 2
+nf = 6
 D = "gate"
 G = "b"
 S = "vss"

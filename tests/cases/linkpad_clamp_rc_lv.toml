@@ -116,6 +116,82 @@ G = "gate"
 S = "x"
 B = "vss"
 
+[devices.MX]        # hold path: pulls x low while s is high (rail above the hold level)
+type = "nmos"
+row = 4
+w = 3.0
+l = 0.13
+D = "x"
+G = "s"
+S = "vss"
+B = "vss"
+
+[devices.MX2]       # hold enable: keeps eb low while s is high
+type = "nmos"
+row = 4
+w = 8.0
+l = 0.13
+D = "eb"
+G = "s"
+S = "vss"
+B = "vss"
+
+[devices.MSE]       # hold enable: arms (eb low) while the clamp gate is on
+type = "nmos"
+row = 4
+w = 4.0
+l = 0.13
+D = "eb"
+G = "gate"
+S = "vss"
+B = "vss"
+
+[devices.MH]        # level stack: diode-connected, in strong inversion (low TC)
+type = "nmos"
+row = 4
+w = 1.0
+l = 2.5
+D = "h"
+G = "h"
+S = "s"
+B = "vss"
+
+[devices.RTG]       # substrate tie for MPE's gate (antenna: not the ring's ground bus)
+type = "ptap"
+row = 4
+w = 0.6
+l = 0.6
+A = "gt"
+
+[devices.MGP]       # hold enable switch: feeds the level stack while eb is low
+type = "pmos"
+row = 5
+w = 2.0
+l = 0.13
+D = "h"
+G = "eb"
+S = "vdd"
+B = "vdd"
+
+[devices.MPE]       # weak always-on pull-up of eb
+type = "pmos"
+row = 5
+w = 0.47
+l = 4.7
+D = "eb"
+G = "gt"
+S = "vdd"
+B = "vdd"
+
+[devices.RPD]       # level stack load: 3 x 4.3 um rppd in series (sets the hold level)
+type = "rppd"
+row = 6
+w = 0.5
+l = 4.3
+n = 3
+A = "s"
+B = "vss"
+
 # Target figures (compared with the measured ones by the tests; a miss must stand in UNMET.md).
 # Figure names are those of linkpad.sim.clamp; corner keys: tt/ss/ff at 27 C, or corner@degC.
 [targets]
