@@ -1,5 +1,5 @@
 * linkpad_clamp_rc_lv: conventional RC-detector power-rail ESD clamp, 1.2 V (vdd to vss)
-* R0..R18: rppd serpentine (19 x 0.5/10.5 um) from the rail to x; MC: NMOS gate capacitor
+* R0..R8: rppd serpentine (9 x 0.5/10.5 um) from the rail to x; MC: NMOS gate capacitor
 * from x to ground; MP1/MN1, MP2/MN2, MP3/MN3: three inverters x -> y1 -> y2 -> gate;
 * MCL: the main clamp, the same as linkpad_clamp_cc_lv (6 rows x 34 fingers x 10 um).
 * MCM: NMOS Miller cap from the clamp gate to x (inverted while clamping; issue 9): the
@@ -20,17 +20,7 @@ R4 r4 r5 sub! rppd w=0.5u l=10.5u
 R5 r5 r6 sub! rppd w=0.5u l=10.5u
 R6 r6 r7 sub! rppd w=0.5u l=10.5u
 R7 r7 r8 sub! rppd w=0.5u l=10.5u
-R8 r8 r9 sub! rppd w=0.5u l=10.5u
-R9 r9 r10 sub! rppd w=0.5u l=10.5u
-R10 r10 r11 sub! rppd w=0.5u l=10.5u
-R11 r11 r12 sub! rppd w=0.5u l=10.5u
-R12 r12 r13 sub! rppd w=0.5u l=10.5u
-R13 r13 r14 sub! rppd w=0.5u l=10.5u
-R14 r14 r15 sub! rppd w=0.5u l=10.5u
-R15 r15 r16 sub! rppd w=0.5u l=10.5u
-R16 r16 r17 sub! rppd w=0.5u l=10.5u
-R17 r17 r18 sub! rppd w=0.5u l=10.5u
-R18 r18 x sub! rppd w=0.5u l=10.5u
+R8 r8 x sub! rppd w=0.5u l=10.5u
 MC vss x vss sub! sg13_lv_nmos W=20u L=10u ng=2
 MN1 y1 x vss sub! sg13_lv_nmos W=1u L=0.13u
 MP1 y1 x vdd nw1 sg13_lv_pmos W=2u L=0.13u
@@ -44,7 +34,7 @@ MH h h s sub! sg13_lv_nmos W=1u L=2.5u
 RPD0 s q1 sub! rppd w=0.5u l=4.3u
 RPD1 q1 q2 sub! rppd w=0.5u l=4.3u
 RPD2 q2 vss sub! rppd w=0.5u l=4.3u
-MX x s vss sub! sg13_lv_nmos W=3u L=0.13u
+MX x s vss sub! sg13_lv_nmos W=4u L=0.13u
 MX2 eb s vss sub! sg13_lv_nmos W=8u L=0.13u
 MSE eb gate vss sub! sg13_lv_nmos W=4u L=0.13u
 MPE eb gt vdd nw_pe sg13_lv_pmos W=0.47u L=4.7u
@@ -53,7 +43,7 @@ MCL vdd gate vss sub! sg13_lv_nmos W=2040u L=0.13u ng=204
 * vss ties: each NMOS's tap is its finger width x 0.3 um (merged by the deck: RT1 is those of
 * MC, MN1..MN3, MCM and MCL; RT5..RT8 those of MX, MX2, MSE, MH)
 RT1 vss sub! ptap1 A=26.4p P=182.6u
-RT5 vss sub! ptap1 A=0.9p P=6.6u
+RT5 vss sub! ptap1 A=1.2p P=8.6u
 RT6 vss sub! ptap1 A=2.4p P=16.6u
 RT7 vss sub! ptap1 A=1.2p P=8.6u
 RT8 vss sub! ptap1 A=0.3p P=2.6u

@@ -22,11 +22,11 @@ gnd_w = 3.0
 rail_w = 3.0
 gate_w = 1.0
 
-[devices.R]          # 19 x 10.5 um rppd bodies in series
+[devices.R]          # 9 x 10.5 um rppd bodies in series (the hold path covers the HBM tail: a shorter RC)
 type = "rppd"
 w = 0.5
 l = 10.5
-n = 19
+n = 9
 A = "vdd"
 B = "x"
 
@@ -119,7 +119,7 @@ B = "vss"
 [devices.MX]        # hold path: pulls x low while s is high (rail above the hold level)
 type = "nmos"
 row = 4
-w = 3.0
+w = 4.0
 l = 0.13
 D = "x"
 G = "s"

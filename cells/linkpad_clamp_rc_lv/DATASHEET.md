@@ -2,16 +2,16 @@
 
 RC-detector power-rail ESD clamp between `vdd` and `vss` (1.2 V, sg13_lv devices), a 40 um x 180 um slice of the sg13g2_io ring (LEF: `linkpad_clamp_rc_lv.lef`, CLASS BLOCK on sg13g2_ioSite).
 
-Main clamp NMOS: W = 2040 um, L = 0.13 um. Cell area 7200 um^2; detector (everything but the main clamp): 2070 um^2 as placed (band with its wiring tracks), 673 um^2 of devices (sum of device boxes, cap plate included).
-Detector area, cc / rc: as placed 1028 / 2070 um^2 = 50 %; devices 112 / 673 um^2 = 17 % (target <= 25 %).
+Main clamp NMOS: W = 2040 um, L = 0.13 um. Cell area 7200 um^2; detector (everything but the main clamp): 2448 um^2 as placed (band with its wiring tracks), 589 um^2 of devices (sum of device boxes, cap plate included).
+Detector area, cc / rc: as placed 1324 / 2448 um^2 = 54 %; devices 274 / 589 um^2 = 47 % (target <= 25 %).
 
 ## Measured: large signal, 27 C (Magic extraction with R and C, ngspice, kit models)
 
 | circuit | corner | clamp Vth (V) `vth_v` | on-time, 3 V/5 V pulse (ns) `ontime_ns` | gate dips `dips` | rail, 0.5-1 us of the pulse (V) `pulse_rail_v` | rail at 1.33 A, peak (V) `iforce_rail_v` | settled (V) `iforce_settled_v` | 2 kV HBM, rail max over the discharge (V) `hbm_rail_v` | after 200 ns (V) `hbm_rail_late_v` |
 |---|---|---|---|---|---|---|---|---|---|
-| linkpad_clamp_rc_lv | tt | 0.398 | 1003 | 1 | 2.10 | 1.59 | 1.37 | 5.37 | 5.37 |
-| linkpad_clamp_rc_lv | ss | 0.456 | 1003 | 57 | 2.26 | 1.73 | 1.52 | 5.63 | 5.63 |
-| linkpad_clamp_rc_lv | ff | 0.342 | 1003 | 0 | 1.92 | 1.44 | 1.26 | 4.58 | 4.58 |
+| linkpad_clamp_rc_lv | tt | 0.398 | 1003 | 100 | 2.12 | 1.67 | 1.67 | 1.78 | 1.78 |
+| linkpad_clamp_rc_lv | ss | 0.456 | 1002 | 131 | 2.31 | 1.83 | 1.83 | 1.93 | 1.93 |
+| linkpad_clamp_rc_lv | ff | 0.342 | 1003 | 0 | 1.91 | 1.55 | 1.55 | 1.64 | 1.64 |
 | kit sg13g2_IOPadVdd (pre-layout) | tt | 0.632 | 641 | 0 | 2.89 | 7.90 | 7.82 | 7.59 | 5.03 |
 | kit sg13g2_IOPadVdd (pre-layout) | ss | 0.686 | 655 | 0 | 2.91 | 8.25 | 8.15 | 7.96 | 5.18 |
 | kit sg13g2_IOPadVdd (pre-layout) | ff | 0.577 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
@@ -20,15 +20,15 @@ Detector area, cc / rc: as placed 1028 / 2070 um^2 = 50 %; devices 112 / 673 um^
 
 | circuit | corner | clamp Vth (V) `vth_v` | leakage `leak_a` | back to 2x leakage after a 2 ns power-on (ns) `poweron_return_ns` | 1 us ramp: gate max (V) `ramp_gate_v` | triggers `ramp_trigger` | peak current `ramp_ipeak_a` |
 |---|---|---|---|---|---|---|---|
-| linkpad_clamp_rc_lv | tt@-40 | 0.443 | 48.2 nA | 1414 | 0.22 | no | 16.6 uA |
-| linkpad_clamp_rc_lv | tt | 0.398 | 208 nA | 1016 | 0.18 | no | 13.4 uA |
-| linkpad_clamp_rc_lv | tt@125 | 0.321 | 7.05 uA | 307 | 0.12 | no | 46.2 uA |
-| linkpad_clamp_rc_lv | ss@-40 | 0.498 | 12.6 nA | 1873 | 0.27 | no | 21.4 uA |
-| linkpad_clamp_rc_lv | ss | 0.456 | 29.4 nA | 1624 | 0.22 | no | 15.5 uA |
-| linkpad_clamp_rc_lv | ss@125 | 0.384 | 1.01 uA | 623 | 0.16 | no | 22.2 uA |
-| linkpad_clamp_rc_lv | ff@-40 | 0.388 | 183 nA | 989 | 0.18 | no | 12.9 uA |
-| linkpad_clamp_rc_lv | ff | 0.342 | 1.03 uA | 561 | 0.14 | no | 18.2 uA |
-| linkpad_clamp_rc_lv | ff@125 | 0.264 | 26.9 uA | 240 | 0.41 | yes | 25.5 mA |
+| linkpad_clamp_rc_lv | tt@-40 | 0.443 | 48.9 nA | 772 | 0.22 | no | 18.2 uA |
+| linkpad_clamp_rc_lv | tt | 0.398 | 210 nA | 583 | 0.18 | no | 13.8 uA |
+| linkpad_clamp_rc_lv | tt@125 | 0.321 | 7.1 uA | 168 | 0.12 | no | 41.8 uA |
+| linkpad_clamp_rc_lv | ss@-40 | 0.498 | 12.7 nA | 996 | 0.26 | no | 28.2 uA |
+| linkpad_clamp_rc_lv | ss | 0.456 | 29.7 nA | 878 | 0.22 | no | 16.9 uA |
+| linkpad_clamp_rc_lv | ss@125 | 0.384 | 1.01 uA | 396 | 0.16 | no | 22.2 uA |
+| linkpad_clamp_rc_lv | ff@-40 | 0.388 | 189 nA | 567 | 0.18 | no | 13.6 uA |
+| linkpad_clamp_rc_lv | ff | 0.342 | 1.05 uA | 360 | 0.14 | no | 18.7 uA |
+| linkpad_clamp_rc_lv | ff@125 | 0.264 | 27.2 uA | 126 | 0.11 | no | 103 uA |
 | kit sg13g2_IOPadVdd (pre-layout) | tt@-40 | 0.680 | 362 fA | > window (2000) | 0.28 | no | 5.1 uA |
 | kit sg13g2_IOPadVdd (pre-layout) | tt | 0.632 | 18.2 pA | > window (2000) | 0.25 | no | 5.24 uA |
 | kit sg13g2_IOPadVdd (pre-layout) | tt@125 | 0.543 | 13 nA | > window (2000) | 0.28 | no | 48.6 uA |
@@ -43,14 +43,14 @@ Detector area, cc / rc: as placed 1028 / 2070 um^2 = 50 %; devices 112 / 673 um^
 
 | figure | target | at | measured | verdict |
 |---|---|---|---|---|
-| `ontime_ns` | >= 620 ns | tt, ss | tt: 1003; ss: 1003 | met |
-| `dips` | <= 0  | tt, ss | tt: 1 (MISS); ss: 57 (MISS) | **MISSED** |
-| `iforce_rail_v` | <= 2.0 V | tt, ss | tt: 1.59; ss: 1.73 | met |
-| `hbm_rail_v` | <= 2.0 V | tt, ss | tt: 5.37 (MISS); ss: 5.63 (MISS) | **MISSED** |
-| `poweron_return_ns` | <= 1000 ns | tt@-40, tt, tt@125, ss@-40, ss, ss@125, ff@-40, ff, ff@125 | tt@-40: 1414 (MISS); tt: 1016 (MISS); tt@125: 307; ss@-40: 1873 (MISS); ss: 1624 (MISS); ss@125: 623; ff@-40: 989; ff: 561; ff@125: 240 | **MISSED** |
-| `ramp_trigger` | <= 0  | tt@-40, tt, tt@125, ss@-40, ss, ss@125, ff@-40, ff, ff@125 | tt@-40: no; tt: no; tt@125: no; ss@-40: no; ss: no; ss@125: no; ff@-40: no; ff: no; ff@125: yes (MISS) | **MISSED** |
-| `leak_a` | <= 4.16e-08 A | tt | tt: 208 nA (MISS) | **MISSED** |
-| `leak_hot_a` | <= 5.2e-06 A | ff@125 | ff@125: 26.9 uA (MISS) | **MISSED** |
+| `ontime_ns` | >= 620 ns | tt, ss | tt: 1003; ss: 1002 | met |
+| `dips` | <= 0  | tt, ss | tt: 100 (MISS); ss: 131 (MISS) | **MISSED** |
+| `iforce_rail_v` | <= 2.0 V | tt, ss | tt: 1.67; ss: 1.83 | met |
+| `hbm_rail_v` | <= 2.0 V | tt, ss | tt: 1.78; ss: 1.93 | met |
+| `poweron_return_ns` | <= 1000 ns | tt@-40, tt, tt@125, ss@-40, ss, ss@125, ff@-40, ff, ff@125 | tt@-40: 772; tt: 583; tt@125: 168; ss@-40: 996; ss: 878; ss@125: 396; ff@-40: 567; ff: 360; ff@125: 126 | met |
+| `ramp_trigger` | <= 0  | tt@-40, tt, tt@125, ss@-40, ss, ss@125, ff@-40, ff, ff@125 | tt@-40: no; tt: no; tt@125: no; ss@-40: no; ss: no; ss@125: no; ff@-40: no; ff: no; ff@125: no | met |
+| `leak_a` | <= 4.16e-08 A | tt | tt: 210 nA (MISS) | **MISSED** |
+| `leak_hot_a` | <= 5.2e-06 A | ff@125 | ff@125: 27.2 uA (MISS) | **MISSED** |
 
 Methods:
 - Corners: tt = mos_tt / res_typ / cap_typ; ss = mos_ss / res_wcs / cap_wcs; ff = mos_ff / res_bcs / cap_bcs; `ss@-40` = the ss corner at -40 C. Large-signal benches at 27 C.
@@ -64,4 +64,4 @@ Methods:
 - Stated tolerance (what `make test` re-measures against; printed rounding added): vth_v +-(0.002), ontime_ns +-(2 % + 2), dips exact, pulse_rail_v +-(0.02), iforce_rail_v +-(0.02), iforce_settled_v +-(0.02), hbm_rail_v +-(0.02), hbm_rail_late_v +-(0.02), leak_a +-(3 %), poweron_return_ns +-(2 % + 5), ramp_gate_v +-(0.02), ramp_trigger exact, ramp_ipeak_a +-(5 % + 1e-09).
 - Seed paper clamp (130 nm, 1.2 V): about 620 ns on-time.
 
-Extraction: {'seconds': 1.1, 'resistors': 58, 'capacitors': 160}. Regenerate: `make all` (kit rows: `python -m linkpad.cli kit`).
+Extraction: {'seconds': 2.1, 'resistors': 67, 'capacitors': 132}. Regenerate: `make all` (kit rows: `python -m linkpad.cli kit`).

@@ -57,3 +57,28 @@ CDLs in cells/<cell>/ are the schematics of record.
   any existing row need 61-71 um (MR at L 20 alone ~22 um); every row index the schema allows
   (0-3) is taken.  It needs a fifth detector row or a wider cell (more sites, a new LEF
   footprint): a decision for the lead.
+- lv hold path (issue 9, 2026-12-17, clamp-lv branch; try_cdl.py-style trials, then extracted).
+  The 2 kV HBM miss of both lv clamps is the detector letting go while the HBM capacitor still
+  holds charge (at the release V_hbm ~ 3.5 V cc / 5.4 V rc, so the rail rises to it); a timer
+  long enough (~1.1 us) would break the 1 us power-on return.  What tells the HBM tail from
+  normal operation is only the rail level, so the fix is a level-held regulator: the clamp is
+  kept on while the rail stays above a hold level.  The window: held <= ~1.95 V at ss 27 C
+  (HBM limit 2.0 V) yet released above 1.2 V at ff 125 C.  A stack of diode-connected lv NMOS
+  in weak inversion spreads ~1.1 V over those corners (4 Vth's: ss 27 C 2.27 V, ff 125 C
+  1.08 V) and does not fit; one diode-connected NMOS in strong inversion (1u/2.5u) over an
+  rppd load (~50-80 uA at the trip) has a small temperature coefficient (tt 1.76 V at 27 C,
+  1.73 V at 125 C) and leaves ~0.6-0.7 V of spread, mostly process.  The stack carries tens
+  of uA at 1.2 V, so it is switched: an enable latch (eb) opens MGP while the clamp gate is
+  on (MSE) or s is high (MX2) and a weak pull-up (MPE) releases it.  Gating MGP from b or
+  from the clamp gate itself fails (both sit near "off" while the clamp regulates at mA).
+  The eb hold ratio (MX2 / MPE vs MX / MPU) sets the hysteresis: 4x released eb during the
+  regulation (HBM 2.0 V tt), 8x holds it; more lowers the release level at ff 125 C.
+  Extracted cc_lv: held 1.96 V ss / 1.78 V tt at ~19 mA, enable released at 1.215 V at
+  ff 125 C (only 15 mV above nominal; the clamp gate itself is off below 1.55 V there, so a
+  held enable alone would cost the stack's current, not a clamp short).  With the hold
+  covering the HBM tail the cc timer can be shorter (MD1/MD2 6u/4u, MS 1.5u, C0 12 um):
+  no ramp trigger at any corner, power-on return met but at -40 C (the diode bleed of node
+  a is too slow cold: a tail of MS subthreshold current, nA, against a 0.6 nA leakage).
+  rc_lv: the same hold on x (MX pulls x low); the RC shortened to 9 rppd bodies returns in
+  time at every corner, but the known RC-loop oscillation while the rail is clamped at
+  ~0.58 V (pulse bench) now recurs more often (dips tt 100 / ss 131 extracted).
