@@ -7,9 +7,10 @@
 * corners, above 1.2 V at ff 125 C) it keeps the clamp on, so a 2 kV HBM capacitor drains
 * with the rail below 2.0 V.  Level stack: MGP (switch), MH (diode-connected, strong
 * inversion) and RPD0/RPD1 (rppd) from vdd to vss; its node s drives MX, which pulls b low
-* as MS does.  Enable latch: eb low opens MGP; MSE (gate = clamp gate) arms it, MX2 (gate s)
-* holds it, MPE (weak, as MPU) releases it once s falls, so at 1.2 V the stack carries no
-* current (MGP off).
+* as MS does.  Enable latch: eb low opens MGP; MSE (gate = a, the coupling cap's node) arms
+* it, MX2 (gate s) holds it, MPE (weak, as MPU) releases it once s falls, so at 1.2 V the
+* stack carries no current (MGP off).  MCE, a PMOS gate capacitor from vdd to eb, makes eb
+* follow a fast rail edge: the hold engages only after the detector (C0) has fired.
 * iovdd/iovss pass through on the ring buses and touch no device.
 * Each NMOS has its own ptap1 tie (the deck merges them), each PMOS its own NWell and ntap1.
 .SUBCKT linkpad_clamp_cc_lv vdd vss iovdd iovss
@@ -28,7 +29,8 @@ RPD1 r1 r2 sub! rppd w=0.5u l=4.3u
 RPD2 r2 vss sub! rppd w=0.5u l=4.3u
 MX b s vss sub! sg13_lv_nmos W=2u L=0.13u
 MX2 eb s vss sub! sg13_lv_nmos W=8u L=0.13u
-MSE eb gate vss sub! sg13_lv_nmos W=4u L=0.13u
+MSE eb a vss sub! sg13_lv_nmos W=3u L=0.13u
+MCE vdd eb vdd nw_ce sg13_lv_pmos W=4u L=4u ng=2
 MPE eb gt vdd nw_pe sg13_lv_pmos W=0.47u L=4.7u
 MCL vdd gate vss sub! sg13_lv_nmos W=2040u L=0.13u ng=204
 * ties: each NMOS's tap is its finger width x 0.3 um; each PMOS's ntap likewise
@@ -39,10 +41,11 @@ RT4 vss sub! ptap1 A=1.5p P=10.6u
 RT5 vss sub! ptap1 A=18p P=123.6u
 RT8 vss sub! ptap1 A=0.6p P=4.6u
 RT9 vss sub! ptap1 A=2.4p P=16.6u
-RT10 vss sub! ptap1 A=1.2p P=8.6u
+RT10 vss sub! ptap1 A=0.9p P=6.6u
 RT11 vss sub! ptap1 A=0.3p P=2.6u
 RT6 vdd nw_pu ntap1 A=0.1905p P=1.87u
 RT7 vdd nw_ip ntap1 A=2.25p P=15.6u
 RT12 vdd nw_gp ntap1 A=0.6p P=4.6u
 RT13 vdd nw_pe ntap1 A=0.1905p P=1.87u
+RT14 vdd nw_ce ntap1 A=0.6p P=4.6u
 .ENDS

@@ -2,8 +2,9 @@
 * R0..R8: rppd serpentine (9 x 0.5/10.5 um) from the rail to x; MC: NMOS gate capacitor
 * from x to ground; MP1/MN1, MP2/MN2, MP3/MN3: three inverters x -> y1 -> y2 -> gate;
 * MCL: the main clamp, the same as linkpad_clamp_cc_lv (6 rows x 34 fingers x 10 um).
-* MCM: NMOS Miller cap from the clamp gate to x (inverted while clamping; issue 9): the
-* detector loop no longer oscillates when the RC time runs out (0 dips, was 16 extracted).
+* MCM: NMOS Miller cap from the clamp gate to x (inverted while clamping; issue 9): it damps
+* the detector loop when the RC time runs out, but not enough: while the clamp holds the rail
+* at ~0.58 V (3 V / 50 ohm pulse) the loop still dips (with the 9-body RC: 100 tt / 131 ss).
 * Hold path (issue 9), as in linkpad_clamp_cc_lv: while the rail stays above the hold level it
 * keeps the clamp on, so a 2 kV HBM capacitor drains with the rail below 2.0 V.  Level stack:
 * MGP (switch), MH (diode-connected) and RPD0..RPD2 (rppd) from vdd to vss; its node s drives

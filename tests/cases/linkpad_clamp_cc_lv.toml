@@ -85,13 +85,13 @@ G = "s"
 S = "vss"
 B = "vss"
 
-[devices.MSE]       # hold enable: arms (eb low) while the clamp gate is on
+[devices.MSE]       # hold enable: arms (eb low) while node a is high (the coupling cap's trigger)
 type = "nmos"
 row = 1
-w = 4.0
+w = 3.0
 l = 0.13
 D = "eb"
-G = "gate"
+G = "a"
 S = "vss"
 B = "vss"
 
@@ -140,6 +140,17 @@ w = 0.47
 l = 4.7
 D = "eb"
 G = "gt"
+S = "vdd"
+B = "vdd"
+
+[devices.MCE]       # PMOS gate capacitor vdd -> eb: eb follows a fast rail edge, so only MSE arms
+type = "pmos"
+row = 6
+w = 2.0
+l = 4.0
+nf = 2
+D = "vdd"
+G = "eb"
 S = "vdd"
 B = "vdd"
 

@@ -105,7 +105,7 @@ G = "y2"
 S = "vdd"
 B = "vdd"
 
-[devices.MCM]        # Miller cap gate -> x (NMOS, inverted while clamping): keeps the loop from oscillating
+[devices.MCM]        # Miller cap gate -> x (NMOS, inverted while clamping): damps the loop (dips remain, UNMET)
 type = "nmos"
 row = 2
 w = 10.0

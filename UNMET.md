@@ -14,7 +14,7 @@ not listed here, or on a listed row that is met. No release is tagged while it h
 | linkpad_clamp_cc_hv | ramp_trigger | ss@125 | 1 | <= 0 |
 | linkpad_clamp_cc_hv | ramp_trigger | ff | 1 | <= 0 |
 | linkpad_clamp_cc_hv | ramp_trigger | ff@125 | 1 | <= 0 |
-| linkpad_clamp_cc_lv | poweron_return_ns | tt@-40 | 1636 | <= 1000 ns |
+| linkpad_clamp_cc_lv | poweron_return_ns | tt@-40 | > window | <= 1000 ns |
 | linkpad_clamp_cc_lv | poweron_return_ns | ss@-40 | > window | <= 1000 ns |
 | linkpad_clamp_cc_lv | leak_a | tt | 1.33e-07 | <= 2.62e-08 A |
 | linkpad_clamp_cc_lv | leak_hot_a | ff@125 | 2.66e-05 | <= 5.2e-06 A |

@@ -2,16 +2,16 @@
 
 Capacitance-coupled power-rail ESD clamp between `vdd` and `vss` (1.2 V, sg13_lv devices), a 30 um x 180 um slice of the sg13g2_io ring (LEF: `linkpad_clamp_cc_lv.lef`, CLASS BLOCK on sg13g2_ioSite).
 
-Main clamp NMOS: W = 2040 um, L = 0.13 um. Cell area 5400 um^2; detector (everything but the main clamp): 1324 um^2 as placed (band with its wiring tracks), 274 um^2 of devices (sum of device boxes, cap plate included).
-Detector area, cc / rc: as placed 1324 / 2448 um^2 = 54 %; devices 274 / 589 um^2 = 47 % (target <= 25 %).
+Main clamp NMOS: W = 2040 um, L = 0.13 um. Cell area 5400 um^2; detector (everything but the main clamp): 1324 um^2 as placed (band with its wiring tracks), 304 um^2 of devices (sum of device boxes, cap plate included).
+Detector area, cc / rc: as placed 1324 / 2448 um^2 = 54 %; devices 304 / 589 um^2 = 52 % (target <= 25 %).
 
 ## Measured: large signal, 27 C (Magic extraction with R and C, ngspice, kit models)
 
 | circuit | corner | clamp Vth (V) `vth_v` | on-time, 3 V/5 V pulse (ns) `ontime_ns` | gate dips `dips` | rail, 0.5-1 us of the pulse (V) `pulse_rail_v` | rail at 1.33 A, peak (V) `iforce_rail_v` | settled (V) `iforce_settled_v` | 2 kV HBM, rail max over the discharge (V) `hbm_rail_v` | after 200 ns (V) `hbm_rail_late_v` |
 |---|---|---|---|---|---|---|---|---|---|
 | linkpad_clamp_cc_lv | tt | 0.398 | 1002 | 0 | 1.78 | 1.79 | 1.79 | 1.78 | 1.78 |
-| linkpad_clamp_cc_lv | ss | 0.456 | 1001 | 0 | 1.96 | 1.97 | 1.97 | 1.96 at least (the solver stopped at 1570 ns: maximum up to there) | 1.96 |
-| linkpad_clamp_cc_lv | ff | 0.342 | 1002 | 0 | 1.61 | 1.62 | 1.62 | 1.61 | 1.61 |
+| linkpad_clamp_cc_lv | ss | 0.456 | 1001 | 0 | 1.96 | 1.97 | 1.97 | 1.96 | 1.96 |
+| linkpad_clamp_cc_lv | ff | 0.342 | 1002 | 0 | 1.61 | 1.63 | 1.63 | 1.61 | 1.61 |
 | kit sg13g2_IOPadVdd (pre-layout) | tt | 0.632 | 641 | 0 | 2.89 | 7.90 | 7.82 | 7.59 | 5.03 |
 | kit sg13g2_IOPadVdd (pre-layout) | ss | 0.686 | 655 | 0 | 2.91 | 8.25 | 8.15 | 7.96 | 5.18 |
 | kit sg13g2_IOPadVdd (pre-layout) | ff | 0.577 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
@@ -20,15 +20,15 @@ Detector area, cc / rc: as placed 1324 / 2448 um^2 = 54 %; devices 274 / 589 um^
 
 | circuit | corner | clamp Vth (V) `vth_v` | leakage `leak_a` | back to 2x leakage after a 2 ns power-on (ns) `poweron_return_ns` | 1 us ramp: gate max (V) `ramp_gate_v` | triggers `ramp_trigger` | peak current `ramp_ipeak_a` |
 |---|---|---|---|---|---|---|---|
-| linkpad_clamp_cc_lv | tt@-40 | 0.443 | 4.58 nA | 1636 | 0.25 | no | 12.1 uA |
-| linkpad_clamp_cc_lv | tt | 0.398 | 133 nA | 130 | 0.24 | no | 62 uA |
-| linkpad_clamp_cc_lv | tt@125 | 0.321 | 6.94 uA | 75 | 0.25 | no | 758 uA |
-| linkpad_clamp_cc_lv | ss@-40 | 0.498 | 605 pA | > window (2000) | 0.29 | no | 12.8 uA |
-| linkpad_clamp_cc_lv | ss | 0.456 | 8.61 nA | 594 | 0.27 | no | 19.9 uA |
-| linkpad_clamp_cc_lv | ss@125 | 0.384 | 970 nA | 79 | 0.25 | no | 197 uA |
-| linkpad_clamp_cc_lv | ff@-40 | 0.388 | 32.2 nA | 405 | 0.22 | no | 24.5 uA |
-| linkpad_clamp_cc_lv | ff | 0.342 | 780 nA | 78 | 0.22 | no | 165 uA |
-| linkpad_clamp_cc_lv | ff@125 | 0.264 | 26.6 uA | 83 | 0.25 | no | 2.2 mA |
+| linkpad_clamp_cc_lv | tt@-40 | 0.443 | 4.58 nA | > window (2000) | 0.26 | no | 12.7 uA |
+| linkpad_clamp_cc_lv | tt | 0.398 | 132 nA | 214 | 0.25 | no | 70.5 uA |
+| linkpad_clamp_cc_lv | tt@125 | 0.321 | 6.94 uA | 75 | 0.26 | no | 907 uA |
+| linkpad_clamp_cc_lv | ss@-40 | 0.498 | 605 pA | > window (2000) | 0.29 | no | 13.1 uA |
+| linkpad_clamp_cc_lv | ss | 0.456 | 8.6 nA | 966 | 0.27 | no | 21.7 uA |
+| linkpad_clamp_cc_lv | ss@125 | 0.384 | 970 nA | 87 | 0.26 | no | 236 uA |
+| linkpad_clamp_cc_lv | ff@-40 | 0.388 | 32.2 nA | 875 | 0.23 | no | 26.8 uA |
+| linkpad_clamp_cc_lv | ff | 0.342 | 780 nA | 94 | 0.23 | no | 196 uA |
+| linkpad_clamp_cc_lv | ff@125 | 0.264 | 26.6 uA | 130 | 0.26 | no | 2.54 mA |
 | kit sg13g2_IOPadVdd (pre-layout) | tt@-40 | 0.680 | 362 fA | > window (2000) | 0.28 | no | 5.1 uA |
 | kit sg13g2_IOPadVdd (pre-layout) | tt | 0.632 | 18.2 pA | > window (2000) | 0.25 | no | 5.24 uA |
 | kit sg13g2_IOPadVdd (pre-layout) | tt@125 | 0.543 | 13 nA | > window (2000) | 0.28 | no | 48.6 uA |
@@ -47,9 +47,9 @@ Detector area, cc / rc: as placed 1324 / 2448 um^2 = 54 %; devices 274 / 589 um^
 | `dips` | <= 0  | tt, ss | tt: 0; ss: 0 | met |
 | `iforce_rail_v` | <= 2.0 V | tt, ss | tt: 1.79; ss: 1.97 | met |
 | `hbm_rail_v` | <= 2.0 V | tt, ss | tt: 1.78; ss: 1.96 | met |
-| `poweron_return_ns` | <= 1000 ns | tt@-40, tt, tt@125, ss@-40, ss, ss@125, ff@-40, ff, ff@125 | tt@-40: 1636 (MISS); tt: 130; tt@125: 75; ss@-40: > window (2000) (MISS); ss: 594; ss@125: 79; ff@-40: 405; ff: 78; ff@125: 83 | **MISSED** |
+| `poweron_return_ns` | <= 1000 ns | tt@-40, tt, tt@125, ss@-40, ss, ss@125, ff@-40, ff, ff@125 | tt@-40: > window (2000) (MISS); tt: 214; tt@125: 75; ss@-40: > window (2000) (MISS); ss: 966; ss@125: 87; ff@-40: 875; ff: 94; ff@125: 130 | **MISSED** |
 | `ramp_trigger` | <= 0  | tt@-40, tt, tt@125, ss@-40, ss, ss@125, ff@-40, ff, ff@125 | tt@-40: no; tt: no; tt@125: no; ss@-40: no; ss: no; ss@125: no; ff@-40: no; ff: no; ff@125: no | met |
-| `leak_a` | <= 2.62e-08 A | tt | tt: 133 nA (MISS) | **MISSED** |
+| `leak_a` | <= 2.62e-08 A | tt | tt: 132 nA (MISS) | **MISSED** |
 | `leak_hot_a` | <= 5.2e-06 A | ff@125 | ff@125: 26.6 uA (MISS) | **MISSED** |
 
 Methods:
@@ -64,4 +64,4 @@ Methods:
 - Stated tolerance (what `make test` re-measures against; printed rounding added): vth_v +-(0.002), ontime_ns +-(2 % + 2), dips exact, pulse_rail_v +-(0.02), iforce_rail_v +-(0.02), iforce_settled_v +-(0.02), hbm_rail_v +-(0.02), hbm_rail_late_v +-(0.02), leak_a +-(3 %), poweron_return_ns +-(2 % + 5), ramp_gate_v +-(0.02), ramp_trigger exact, ramp_ipeak_a +-(5 % + 1e-09).
 - Seed paper clamp (130 nm, 1.2 V): about 620 ns on-time.
 
-Extraction: {'seconds': 1.8, 'resistors': 113, 'capacitors': 103}. Regenerate: `make all` (kit rows: `python -m linkpad.cli kit`).
+Extraction: {'seconds': 1.8, 'resistors': 115, 'capacitors': 106}. Regenerate: `make all` (kit rows: `python -m linkpad.cli kit`).

@@ -3,7 +3,7 @@
 RC-detector power-rail ESD clamp between `vdd` and `vss` (1.2 V, sg13_lv devices), a 40 um x 180 um slice of the sg13g2_io ring (LEF: `linkpad_clamp_rc_lv.lef`, CLASS BLOCK on sg13g2_ioSite).
 
 Main clamp NMOS: W = 2040 um, L = 0.13 um. Cell area 7200 um^2; detector (everything but the main clamp): 2448 um^2 as placed (band with its wiring tracks), 589 um^2 of devices (sum of device boxes, cap plate included).
-Detector area, cc / rc: as placed 1324 / 2448 um^2 = 54 %; devices 274 / 589 um^2 = 47 % (target <= 25 %).
+Detector area, cc / rc: as placed 1324 / 2448 um^2 = 54 %; devices 304 / 589 um^2 = 52 % (target <= 25 %).
 
 ## Measured: large signal, 27 C (Magic extraction with R and C, ngspice, kit models)
 

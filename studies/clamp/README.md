@@ -79,6 +79,13 @@ CDLs in cells/<cell>/ are the schematics of record.
   covering the HBM tail the cc timer can be shorter (MD1/MD2 6u/4u, MS 1.5u, C0 12 um):
   no ramp trigger at any corner, power-on return met but at -40 C (the diode bleed of node
   a is too slow cold: a tail of MS subthreshold current, nA, against a 0.6 nA leakage).
+  Arming the enable from the clamp gate made the coupling cap redundant: with C0 deleted the
+  inverter's own lag (b behind the rail on the 2 ns edge) lifted the gate, eb lagged too, and
+  the hold kept the clamp on for the whole 3 V pulse (on-time 1001 ns extracted, so the
+  damaged-twin test could not see the missing cap).  Now MSE is gated by a and a PMOS gate
+  capacitor MCE (vdd to eb, 4u/4u) makes eb follow fast edges: without C0 the on-time is
+  4 ns (pre-layout), with it HBM 1.78/1.96 V extracted; the cost is a longer enable at cold
+  (a decays slowly): tt@-40 return > window (was 1636 ns), ss 966 ns (was 594).
   rc_lv: the same hold on x (MX pulls x low); the RC shortened to 9 rppd bodies returns in
   time at every corner, but the known RC-loop oscillation while the rail is clamped at
   ~0.58 V (pulse bench) now recurs more often (dips tt 100 / ss 131 extracted).
