@@ -5,15 +5,7 @@ not listed here, or on a listed row that is met. No release is tagged while it h
 
 | cell | figure | corner | measured | target |
 |---|---|---|---|---|
-| linkpad_clamp_cc_hv | ontime_ns | tt | 506 | >= 620 ns |
-| linkpad_clamp_cc_hv | ontime_ns | ss | 494 | >= 620 ns |
-| linkpad_clamp_cc_hv | poweron_return_ns | tt@-40 | > window | <= 1000 ns |
-| linkpad_clamp_cc_hv | poweron_return_ns | ss@-40 | 1997 | <= 1000 ns |
-| linkpad_clamp_cc_hv | poweron_return_ns | ff@-40 | > window | <= 1000 ns |
-| linkpad_clamp_cc_hv | ramp_trigger | tt@125 | 1 | <= 0 |
-| linkpad_clamp_cc_hv | ramp_trigger | ss@125 | 1 | <= 0 |
-| linkpad_clamp_cc_hv | ramp_trigger | ff | 1 | <= 0 |
-| linkpad_clamp_cc_hv | ramp_trigger | ff@125 | 1 | <= 0 |
+| linkpad_clamp_cc_hv | poweron_return_ns | ss@-40 | > window | <= 1000 ns |
 | linkpad_clamp_cc_lv | hbm_rail_v | tt | 3.46 | <= 2 V |
 | linkpad_clamp_cc_lv | hbm_rail_v | ss | 2.77 | <= 2 V |
 | linkpad_clamp_cc_lv | poweron_return_ns | tt@-40 | > window | <= 1000 ns |
