@@ -2,16 +2,16 @@
 
 Capacitance-coupled power-rail ESD clamp between `iovdd` and `iovss` (3.3 V, sg13_hv devices), a 44 um x 180 um slice of the sg13g2_io ring (LEF: `linkpad_clamp_cc_hv.lef`, CLASS BLOCK on sg13g2_ioSite).
 
-Main clamp NMOS: W = 3200 um, L = 0.45 um. Cell area 7920 um^2; detector (everything but the main clamp): 1338 um^2 as placed (band with its wiring tracks), 294 um^2 of devices (sum of device boxes, cap plate included).
-Detector area, cc / rc: as placed 1338 / 2370 um^2 = 56 %; devices 294 / 947 um^2 = 31 % (target <= 25 %).
+Main clamp NMOS: W = 3200 um, L = 0.45 um. Cell area 7920 um^2; detector (everything but the main clamp): 1338 um^2 as placed (band with its wiring tracks), 332 um^2 of devices (sum of device boxes, cap plate included).
+Detector area, cc / rc: as placed 1338 / 2370 um^2 = 56 %; devices 332 / 947 um^2 = 35 % (target <= 25 %).
 
 ## Measured: large signal, 27 C (Magic extraction with R and C, ngspice, kit models)
 
 | circuit | corner | clamp Vth (V) `vth_v` | on-time, 3 V/5 V pulse (ns) `ontime_ns` | gate dips `dips` | rail, 0.5-1 us of the pulse (V) `pulse_rail_v` | rail at 1.33 A, peak (V) `iforce_rail_v` | settled (V) `iforce_settled_v` | 2 kV HBM, rail max over the discharge (V) `hbm_rail_v` | after 200 ns (V) `hbm_rail_late_v` |
 |---|---|---|---|---|---|---|---|---|---|
-| linkpad_clamp_cc_hv | tt | 0.618 | 506 | 0 | 5.00 | 4.50 | 3.55 | 3.82 | 1.73 |
-| linkpad_clamp_cc_hv | ss | 0.688 | 494 | 0 | 5.00 | 4.66 | 3.79 | 4.03 | 1.84 |
-| linkpad_clamp_cc_hv | ff | 0.547 | 534 | 0 | 5.00 | 4.32 | 3.34 | 3.61 | 1.63 |
+| linkpad_clamp_cc_hv | tt | 0.618 | 757 | 0 | 5.00 | 4.76 | 3.54 | 4.16 | 1.73 |
+| linkpad_clamp_cc_hv | ss | 0.688 | 726 | 0 | 5.00 | 4.93 | 3.79 | 4.34 | 1.84 |
+| linkpad_clamp_cc_hv | ff | 0.547 | 798 | 0 | 5.00 | 4.60 | 3.34 | 3.97 | 1.64 |
 | kit sg13g2_IOPadIOVdd (pre-layout) | tt | 0.632 | 872 | 0 | 4.20 | 7.90 | 7.82 | 7.59 | 5.03 |
 | kit sg13g2_IOPadIOVdd (pre-layout) | ss | 0.686 | 892 | 0 | 4.24 | 8.25 | 8.15 | 7.96 | 5.18 |
 | kit sg13g2_IOPadIOVdd (pre-layout) | ff | 0.577 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
@@ -20,15 +20,15 @@ Detector area, cc / rc: as placed 1338 / 2370 um^2 = 56 %; devices 294 / 947 um^
 
 | circuit | corner | clamp Vth (V) `vth_v` | leakage `leak_a` | back to 2x leakage after a 2 ns power-on (ns) `poweron_return_ns` | 1 us ramp: gate max (V) `ramp_gate_v` | triggers `ramp_trigger` | peak current `ramp_ipeak_a` |
 |---|---|---|---|---|---|---|---|
-| linkpad_clamp_cc_hv | tt@-40 | 0.662 | 11.6 pA | > window (2000) | 0.41 | no | 28.5 uA |
-| linkpad_clamp_cc_hv | tt | 0.618 | 296 pA | 908 | 0.53 | no | 171 uA |
-| linkpad_clamp_cc_hv | tt@125 | 0.535 | 92.6 nA | 787 | 0.88 | yes | 32.9 mA |
-| linkpad_clamp_cc_hv | ss@-40 | 0.732 | 8.16 pA | 1997 | 0.43 | no | 23.6 uA |
-| linkpad_clamp_cc_hv | ss | 0.688 | 57.4 pA | 910 | 0.51 | no | 38.6 uA |
-| linkpad_clamp_cc_hv | ss@125 | 0.607 | 23.7 nA | 824 | 0.83 | yes | 15 mA |
-| linkpad_clamp_cc_hv | ff@-40 | 0.591 | 115 pA | > window (2000) | 0.41 | no | 39.2 uA |
-| linkpad_clamp_cc_hv | ff | 0.547 | 2.04 nA | 907 | 0.55 | yes | 1.36 mA |
-| linkpad_clamp_cc_hv | ff@125 | 0.463 | 378 nA | 779 | 1.06 | yes | 95 mA |
+| linkpad_clamp_cc_hv | tt@-40 | 0.662 | 53.8 pA | 809 | 0.33 | no | 18.6 uA |
+| linkpad_clamp_cc_hv | tt | 0.618 | 295 pA | 883 | 0.31 | no | 19.9 uA |
+| linkpad_clamp_cc_hv | tt@125 | 0.535 | 92.6 nA | 775 | 0.35 | no | 56.7 uA |
+| linkpad_clamp_cc_hv | ss@-40 | 0.732 | 8.9 pA | > window (2000) | 0.36 | no | 19.3 uA |
+| linkpad_clamp_cc_hv | ss | 0.688 | 57.5 pA | 877 | 0.34 | no | 18.4 uA |
+| linkpad_clamp_cc_hv | ss@125 | 0.607 | 23.7 nA | 804 | 0.35 | no | 32.9 uA |
+| linkpad_clamp_cc_hv | ff@-40 | 0.591 | 110 pA | 943 | 0.30 | no | 18.5 uA |
+| linkpad_clamp_cc_hv | ff | 0.547 | 2.04 nA | 887 | 0.28 | no | 23.7 uA |
+| linkpad_clamp_cc_hv | ff@125 | 0.463 | 378 nA | 774 | 0.38 | no | 279 uA |
 | kit sg13g2_IOPadIOVdd (pre-layout) | tt@-40 | 0.680 | 10.1 pA | > window (2000) | 1.34 | yes | 48.2 mA |
 | kit sg13g2_IOPadIOVdd (pre-layout) | tt | 0.632 | 89.8 pA | > window (2000) | 1.82 | yes | 105 mA |
 | kit sg13g2_IOPadIOVdd (pre-layout) | tt@125 | 0.543 | 19.1 nA | > window (2000) | 2.16 | yes | 125 mA |
@@ -43,13 +43,13 @@ Detector area, cc / rc: as placed 1338 / 2370 um^2 = 56 %; devices 294 / 947 um^
 
 | figure | target | at | measured | verdict |
 |---|---|---|---|---|
-| `ontime_ns` | >= 620 ns | tt, ss | tt: 506 (MISS); ss: 494 (MISS) | **MISSED** |
+| `ontime_ns` | >= 620 ns | tt, ss | tt: 757; ss: 726 | met |
 | `dips` | <= 0  | tt, ss | tt: 0; ss: 0 | met |
-| `iforce_rail_v` | <= 5.3 V | tt, ss | tt: 4.50; ss: 4.66 | met |
-| `hbm_rail_v` | <= 5.3 V | tt, ss | tt: 3.82; ss: 4.03 | met |
-| `poweron_return_ns` | <= 1000 ns | tt@-40, tt, tt@125, ss@-40, ss, ss@125, ff@-40, ff, ff@125 | tt@-40: > window (2000) (MISS); tt: 908; tt@125: 787; ss@-40: 1997 (MISS); ss: 910; ss@125: 824; ff@-40: > window (2000) (MISS); ff: 907; ff@125: 779 | **MISSED** |
-| `ramp_trigger` | <= 0  | tt@-40, tt, tt@125, ss@-40, ss, ss@125, ff@-40, ff, ff@125 | tt@-40: no; tt: no; tt@125: yes (MISS); ss@-40: no; ss: no; ss@125: yes (MISS); ff@-40: no; ff: yes (MISS); ff@125: yes (MISS) | **MISSED** |
-| `leak_a` | <= 1e-09 A | tt | tt: 296 pA | met |
+| `iforce_rail_v` | <= 5.3 V | tt, ss | tt: 4.76; ss: 4.93 | met |
+| `hbm_rail_v` | <= 5.3 V | tt, ss | tt: 4.16; ss: 4.34 | met |
+| `poweron_return_ns` | <= 1000 ns | tt@-40, tt, tt@125, ss@-40, ss, ss@125, ff@-40, ff, ff@125 | tt@-40: 809; tt: 883; tt@125: 775; ss@-40: > window (2000) (MISS); ss: 877; ss@125: 804; ff@-40: 943; ff: 887; ff@125: 774 | **MISSED** |
+| `ramp_trigger` | <= 0  | tt@-40, tt, tt@125, ss@-40, ss, ss@125, ff@-40, ff, ff@125 | tt@-40: no; tt: no; tt@125: no; ss@-40: no; ss: no; ss@125: no; ff@-40: no; ff: no; ff@125: no | met |
+| `leak_a` | <= 1e-09 A | tt | tt: 295 pA | met |
 | `leak_hot_a` | <= 1e-06 A | ff@125 | ff@125: 378 nA | met |
 
 Methods:
@@ -64,4 +64,4 @@ Methods:
 - Stated tolerance (what `make test` re-measures against; printed rounding added): vth_v +-(0.002), ontime_ns +-(2 % + 2), dips exact, pulse_rail_v +-(0.02), iforce_rail_v +-(0.02), iforce_settled_v +-(0.02), hbm_rail_v +-(0.02), hbm_rail_late_v +-(0.02), leak_a +-(3 %), poweron_return_ns +-(2 % + 5), ramp_gate_v +-(0.02), ramp_trigger exact, ramp_ipeak_a +-(5 % + 1e-09).
 - Seed paper clamp (130 nm, 1.2 V): about 620 ns on-time.
 
-Extraction: {'seconds': 7.0, 'resistors': 3275, 'capacitors': 1173}. Regenerate: `make all` (kit rows: `python -m linkpad.cli kit`).
+Extraction: {'seconds': 13.0, 'resistors': 3293, 'capacitors': 1184}. Regenerate: `make all` (kit rows: `python -m linkpad.cli kit`).
