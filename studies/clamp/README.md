@@ -57,3 +57,39 @@ CDLs in cells/<cell>/ are the schematics of record.
   any existing row need 61-71 um (MR at L 20 alone ~22 um); every row index the schema allows
   (0-3) is taken.  It needs a fifth detector row or a wider cell (more sites, a new LEF
   footprint): a decision for the lead.
+
+## cc_hv on-time and ramp, rc_hv trials (issue 9, clamp-hv branch, 2026-12-17)
+
+Trials as edits of the Magic extraction of the previous cc_hv GDS (a device line changed or
+added in the extracted netlist, then linkpad.sim.clamp's benches; not drawn), tt/ss unless named:
+
+- What sets the cc_hv on-time: in the 5 V / 50 ohm pulse the clamp pulls the rail down to
+  ~1.08 V and the detector runs from that rail; a sits at ~0.61 V (MS nearly off), and the clamp
+  stays on until MPU (at |Vgs| ~1.08 V) has charged b (~200 fF, mostly MIP's gate) past the
+  inverter's trip.  The 1 us ramp triggers at hot/ff because b lags the rail at rail ~1.0-1.3 V
+  (gate max 0.88 V at tt@125, 1.06 V at ff@125).  Both are MPU against b's capacitance.
+- base re-run: on-time 506/494 ns; ramp gate tt@125 0.879 V, ff 0.548 V, ff@125 1.06 V.
+- MB source on s instead of iovss: on-time 1002 ns (whole pulse) but it latches at 3.3 V
+  (ramp: gate 3.28 V at tt, s feeds a through MB): refused.
+- MD1/MD2 2u/1u (stronger cascode): on-time 414/404 ns, ramp gate tt@125 0.855, ff 0.540.
+  With MPU L 20 as well: on-time 799/776 ns but the ramp triggers at all six points tried.
+- MOS capacitor b -> iovdd (sg13_hv_pmos, G = b, D/S/B = iovdd): the rail's fall when the clamp
+  turns on couples b down, and on a slow ramp b follows the rail.
+  10u/5u: whole-pulse on-time, ramp gate <= 0.30 V, but 1.33 A 5.36/5.59 V (over 5.3) and
+  power-on return 1000-1200 ns at 27 and 125 C.  10u/2u: on-time 965/924 ns, 1.33 A 4.80/4.97 V,
+  power-on tt/ss/ff 1023/1057/1007 ns.  10u/2u + MPU L 5: on-time 528/510 ns, power-on tt 553 ns.
+  10u/2u + MPU L 8: on-time 797/766 ns, no ramp trigger at any of the 9 points, 1.33 A
+  4.81/4.97 V, HBM 4.20/4.39 V, power-on <= 862 ns except tt@-40 and ss@-40 (drawn: see below).
+  10u/2u + MPU L 8 + MD1/MD2 2u/1u: on-time 643/611 ns and the HBM rail 19 V (the clamp lets go
+  during the discharge): refused.
+- Drawn (MCB 2 x 5u/2u in row 2 beside MIP, MPU L 8, MIN as 4 x 2.5u so row 3 is lower and the
+  detector still clears the cap's ring gap): DATASHEET.md figures.
+- Power-on return at -40 C: after the event the rail current settles at +20..+37 pA INTO the
+  source for the whole window (tt@-40, ss@-40) while the DC leakage is 9-54 pA drawn.  The
+  detector's s and d1 nodes keep 0.39/0.50 V for microseconds (their diodes are deep in weak
+  inversion), but a DC point with s and d1 forced to those values draws +27.5 pA, so they do not
+  explain the sign; not found.  Separately, the power-on transient's last time point (2.002 us)
+  sometimes carries a step (ss 27 C: -1.3e-10 A after -9e-12 A at the point before), which turns
+  a return of ~870 ns into "> window"; two datasheet runs gave 910 and 877 ns there.
+- rc_hv: MOS capacitor y1 -> iovdd (10u/2u): dips 0/0 but on-time 503/528 ns and HBM 11.4 V:
+  refused.
