@@ -93,3 +93,9 @@ added in the extracted netlist, then linkpad.sim.clamp's benches; not drawn), tt
   a return of ~870 ns into "> window"; two datasheet runs gave 910 and 877 ns there.
 - rc_hv: MOS capacitor y1 -> iovdd (10u/2u): dips 0/0 but on-time 503/528 ns and HBM 11.4 V:
   refused.
+- rc_hv: MOS capacitor y2 -> iovdd (10u/2u): on-time 1003/1003 ns, dips 0/9, HBM 5.38/5.65 V:
+  no gain.  MC L 3 um (was 10; RC about a third, for the power-on return, which the RC's own
+  charging current sets: ~11 time constants to reach 2x the leakage): tt HBM 14.1 V (the clamp
+  lets go early in the discharge), ss dips 55: refused (run stopped there).  The rc_hv misses
+  (ss dips, HBM 5.3-5.7 V in the tail where the detector re-triggers on dV/dt, power-on return)
+  pull tau in opposite directions; left as they were.
