@@ -99,3 +99,5 @@ added in the extracted netlist, then linkpad.sim.clamp's benches; not drawn), tt
   lets go early in the discharge), ss dips 55: refused (run stopped there).  The rc_hv misses
   (ss dips, HBM 5.3-5.7 V in the tail where the detector re-triggers on dV/dt, power-on return)
   pull tau in opposite directions; left as they were.
+- rc_hv: MOS capacitor x -> iovdd (10u/10u, about a quarter of MC), meant to couple x down when
+  the rail falls: on-time 892/661 ns, dips 45/29, HBM 11.0/11.1 V: refused.
