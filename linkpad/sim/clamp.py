@@ -59,6 +59,7 @@ HBM_L = 7.5e-6              # series inductance of the JS-001 tester network, st
 HBM_WINDOW = 2e-6           # 13 time constants of 100 pF x 1.5 kohm
 POWERON_EDGE = 2e-9
 POWERON_WINDOW = 2e-6       # the return target is 1 us; past 2 us: "> window"
+POWERON_PAST = 50e-9        # simulated beyond the window, never judged (see poweron)
 RAMP_T = 1e-6               # the slow power-on ramp that must not trigger the clamp
 RAMP_WINDOW = 0.3e-6        # after the ramp: the gate's peak is on the ramp
 SHUNT_OHM = 1e15            # DC path for capacitor-only (floating) extracted nodes
@@ -370,16 +371,23 @@ def leak(dut, corner, temp, run_dir, tag):
 
 
 def poweron(dut, corner, temp, ileak, run_dir, tag):
+    """Judged on the window only; the transient runs POWERON_PAST beyond it, because the
+    solver's final time point can carry a current step of its own (cc_hv ss: -1.3e-10 A after
+    -9e-12 A the point before), which read a ~870 ns return as "> window"."""
     vnom = DOMAINS[dut.domain]["vnom"]
     body = f"Vdd rail 0 PWL(0 0 {POWERON_EDGE:g} {vnom:g})"
+    end = POWERON_EDGE + POWERON_WINDOW
     t, (iv,) = _tran(dut, corner, temp, "2 ns power-on", body, run_dir, f"{tag}_poweron",
-                     ["i(Vdd)"], POWERON_EDGE + POWERON_WINDOW, 5e-9)
+                     ["i(Vdd)"], end + POWERON_PAST, 5e-9)
     lim = 2 * abs(ileak)
-    last = 0.0
+    last, t_end = 0.0, 0.0
     for tt, i in zip(t, iv):
+        if tt > end:
+            break
+        t_end = tt
         if abs(i) > lim:
             last = tt
-    ret = math.inf if last >= t[-1] - 1e-12 else max(0.0, last - POWERON_EDGE)
+    ret = math.inf if last >= t_end - 1e-12 else max(0.0, last - POWERON_EDGE)
     return {"poweron_return_ns": ret * 1e9}
 
 
