@@ -3,15 +3,15 @@
 RC-detector power-rail ESD clamp between `iovdd` and `iovss` (3.3 V, sg13_hv devices), a 44 um x 180 um slice of the sg13g2_io ring (LEF: `linkpad_clamp_rc_hv.lef`, CLASS BLOCK on sg13g2_ioSite).
 
 Main clamp NMOS: W = 3200 um, L = 0.45 um. Cell area 7920 um^2; detector (everything but the main clamp): 2370 um^2 as placed (band with its wiring tracks), 947 um^2 of devices (sum of device boxes, cap plate included).
-Detector area, cc / rc: as placed 1338 / 2370 um^2 = 56 %; devices 294 / 947 um^2 = 31 % (target <= 25 %).
+Detector area, cc / rc: as placed 1338 / 2370 um^2 = 56 %; devices 332 / 947 um^2 = 35 % (target <= 25 %).
 
 ## Measured: large signal, 27 C (Magic extraction with R and C, ngspice, kit models)
 
 | circuit | corner | clamp Vth (V) `vth_v` | on-time, 3 V/5 V pulse (ns) `ontime_ns` | gate dips `dips` | rail, 0.5-1 us of the pulse (V) `pulse_rail_v` | rail at 1.33 A, peak (V) `iforce_rail_v` | settled (V) `iforce_settled_v` | 2 kV HBM, rail max over the discharge (V) `hbm_rail_v` | after 200 ns (V) `hbm_rail_late_v` |
 |---|---|---|---|---|---|---|---|---|---|
-| linkpad_clamp_rc_hv | tt | 0.618 | 1018 | 0 | 4.29 | 4.78 | 3.55 | 5.33 at least (the solver stopped at 272 ns: maximum up to there) | 5.33 |
-| linkpad_clamp_rc_hv | ss | 0.688 | 1003 | 6 | 4.55 | 4.96 | 3.79 | 5.66 at least (the solver stopped at 415 ns: maximum up to there) | 5.66 |
-| linkpad_clamp_rc_hv | ff | 0.547 | 1002 | 0 | 4.09 | 4.58 | 3.57 | 5.15 | 5.15 |
+| linkpad_clamp_rc_hv | tt | 0.618 | 1006 | 0 | 4.35 | 4.78 | 3.55 | 5.37 at least (the solver stopped at 300 ns: maximum up to there) | 5.37 |
+| linkpad_clamp_rc_hv | ss | 0.688 | 1001 | 5 | 4.54 | 4.96 | 3.79 | 5.68 | 5.68 |
+| linkpad_clamp_rc_hv | ff | 0.547 | 1002 | 0 | 4.09 | 4.58 | 3.57 | > window (HBM capacitor still above the limit) at least (the solver stopped at 416 ns: maximum up to there) | 5.16 |
 | kit sg13g2_IOPadIOVdd (pre-layout) | tt | 0.632 | 872 | 0 | 4.20 | 7.90 | 7.82 | 7.59 | 5.03 |
 | kit sg13g2_IOPadIOVdd (pre-layout) | ss | 0.686 | 892 | 0 | 4.24 | 8.25 | 8.15 | 7.96 | 5.18 |
 | kit sg13g2_IOPadIOVdd (pre-layout) | ff | 0.577 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
@@ -43,10 +43,10 @@ Detector area, cc / rc: as placed 1338 / 2370 um^2 = 56 %; devices 294 / 947 um^
 
 | figure | target | at | measured | verdict |
 |---|---|---|---|---|
-| `ontime_ns` | >= 620 ns | tt, ss | tt: 1018; ss: 1003 | met |
-| `dips` | <= 0  | tt, ss | tt: 0; ss: 6 (MISS) | **MISSED** |
+| `ontime_ns` | >= 620 ns | tt, ss | tt: 1006; ss: 1001 | met |
+| `dips` | <= 0  | tt, ss | tt: 0; ss: 5 (MISS) | **MISSED** |
 | `iforce_rail_v` | <= 5.3 V | tt, ss | tt: 4.78; ss: 4.96 | met |
-| `hbm_rail_v` | <= 5.3 V | tt, ss | tt: 5.33 (MISS); ss: 5.66 (MISS) | **MISSED** |
+| `hbm_rail_v` | <= 5.3 V | tt, ss | tt: 5.37 (MISS); ss: 5.68 (MISS) | **MISSED** |
 | `poweron_return_ns` | <= 1000 ns | tt@-40, tt, tt@125, ss@-40, ss, ss@125, ff@-40, ff, ff@125 | tt@-40: > window (2000) (MISS); tt: > window (2000) (MISS); tt@125: 1097 (MISS); ss@-40: > window (2000) (MISS); ss: > window (2000) (MISS); ss@125: 1418 (MISS); ff@-40: > window (2000) (MISS); ff: 1729 (MISS); ff@125: 792 | **MISSED** |
 | `ramp_trigger` | <= 0  | tt@-40, tt, tt@125, ss@-40, ss, ss@125, ff@-40, ff, ff@125 | tt@-40: no; tt: no; tt@125: no; ss@-40: no; ss: no; ss@125: no; ff@-40: no; ff: no; ff@125: no | met |
 | `leak_a` | <= 1e-09 A | tt | tt: 303 pA | met |
@@ -64,4 +64,4 @@ Methods:
 - Stated tolerance (what `make test` re-measures against; printed rounding added): vth_v +-(0.002), ontime_ns +-(2 % + 2), dips exact, pulse_rail_v +-(0.02), iforce_rail_v +-(0.02), iforce_settled_v +-(0.02), hbm_rail_v +-(0.02), hbm_rail_late_v +-(0.02), leak_a +-(3 %), poweron_return_ns +-(2 % + 5), ramp_gate_v +-(0.02), ramp_trigger exact, ramp_ipeak_a +-(5 % + 1e-09).
 - Seed paper clamp (130 nm, 1.2 V): about 620 ns on-time.
 
-Extraction: {'seconds': 7.2, 'resistors': 3154, 'capacitors': 1210}. Regenerate: `make all` (kit rows: `python -m linkpad.cli kit`).
+Extraction: {'seconds': 9.7, 'resistors': 3154, 'capacitors': 1210}. Regenerate: `make all` (kit rows: `python -m linkpad.cli kit`).
