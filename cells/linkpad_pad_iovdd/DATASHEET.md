@@ -18,8 +18,8 @@ HBM rail with the pads' wiring in the path (2 kV peak 1.33 A into this pad, out 
 
 | corner | at the clamp = on the buses, what the core sees (V) | drop in both pads' wiring (V) | at the bond pads (V) |
 |---|---|---|---|
-| tt | 4.5 | 0.146 | 4.646 |
-| ss | 4.66 | 0.208 | 4.868 |
+| tt | 4.76 | 0.146 | 4.906 |
+| ss | 4.93 | 0.208 | 5.138 |
 
 The clamp datasheet compares its rail with the 2.0 V the protected core devices stand (BVDSSN013); those devices hang on the buses, on the clamp's side of the pad wiring, so the bond-pad figure is the stress on the package pins, not on the core.
 
