@@ -116,7 +116,7 @@ library (linkpad_lvds_rx_ss) {
           index_1 ("0.05, 0.2");
           index_2 ("0.005, 0.05");
           values ( \
-            "0.06183, 0.09432", \
+            "0.06182, 0.09432", \
             "0.06191, 0.09427" \
           );
         }

@@ -41,7 +41,7 @@ library (linkpad_lvds_tx_ss) {
     }
     pin (EN) {
       direction : input;
-      capacitance : 0.1495;
+      capacitance : 0.1469;
     }
     pin (IBIAS) {
       direction : input;
