@@ -10,7 +10,8 @@ chip's sign-off figures, see blocks()):
 
 `at` lists corner keys ('tt', 'ss', 'ff', 'tt@-40' ...); `tol` is the relative agreement asked of
 a value quoted in UNMET.md (default 0.02: a quote is rounded to three digits).  Measured
-figures are {figure: {corner: value}}; a value is a number, or a bound string such as '> 5000' when a bench window truncated it (never a made-up number).
+figures are {figure: {corner: value}}; a value is a number, or a bound string such as
+'> 5000' when a bench window truncated it (never a made-up number).
 
 UNMET.md holds one Markdown table; each row: | cell | figure | corner | measured | target |.
 The rules the suite applies (linkpad.targets.audit):
