@@ -6,7 +6,9 @@
 * Hold path (issue 9): while the rail stays above the hold level (~1.5-1.9 V over the
 * corners, above 1.2 V at ff 125 C) it keeps the clamp on, so a 2 kV HBM capacitor drains
 * with the rail below 2.0 V.  Level stack: MGP (switch), MH (diode-connected, strong
-* inversion) and RPD0/RPD1 (rppd) from vdd to vss; its node s drives MX, which pulls b low
+* inversion) and RPD0..RPD2 (rppd) from vdd to gt, the substrate tie RTG's net (the rppd
+* body is poly, which Ant.e follows: on the ring's vss bus MX/MX2's gates would carry the whole
+* ring's metal, 8 Ant.e markers in blocks/lvds_demo); its node s drives MX, which pulls b low
 * as MS does.  Enable latch: eb low opens MGP; MSE (gate = a, the coupling cap's node) arms
 * it, MX2 (gate s) holds it, MPE (weak, as MPU) releases it once s falls, so at 1.2 V the
 * stack carries no current (MGP off).  MCE, a PMOS gate capacitor from vdd to eb, makes eb
@@ -26,7 +28,7 @@ MGP h eb vdd nw_gp sg13_lv_pmos W=2u L=0.13u
 MH h h s sub! sg13_lv_nmos W=1u L=2.5u
 RPD0 s r1 sub! rppd w=0.5u l=4.3u
 RPD1 r1 r2 sub! rppd w=0.5u l=4.3u
-RPD2 r2 vss sub! rppd w=0.5u l=4.3u
+RPD2 r2 gt sub! rppd w=0.5u l=4.3u
 MX b s vss sub! sg13_lv_nmos W=2u L=0.13u
 MX2 eb s vss sub! sg13_lv_nmos W=8u L=0.13u
 MSE eb a vss sub! sg13_lv_nmos W=3u L=0.13u

@@ -7,8 +7,10 @@
 * at ~0.58 V (3 V / 50 ohm pulse) the loop still dips (with the 9-body RC: 100 tt / 131 ss).
 * Hold path (issue 9), as in linkpad_clamp_cc_lv: while the rail stays above the hold level it
 * keeps the clamp on, so a 2 kV HBM capacitor drains with the rail below 2.0 V.  Level stack:
-* MGP (switch), MH (diode-connected) and RPD0..RPD2 (rppd) from vdd to vss; its node s drives
-* MX, which pulls x low (as the discharged RC does).  Enable latch: eb low opens MGP; MSE
+* MGP (switch), MH (diode-connected) and RPD0..RPD2 (rppd) from vdd to gt, the substrate tie
+* RTG's net (rppd is poly, which Ant.e follows: on the ring's vss bus MX/MX2's gates would
+* carry the whole ring's metal, 8 Ant.e markers in blocks/lvds_demo); its node s drives MX,
+* which pulls x low (as the discharged RC does).  Enable latch: eb low opens MGP; MSE
 * (gate = clamp gate) arms it, MX2 (gate s) holds it, MPE (weak, gate gt held at ground by
 * the substrate tie RTG) releases it once s falls, so at 1.2 V the stack carries no current.
 * iovdd iovss pass through on the ring buses and touch no device.
@@ -34,7 +36,7 @@ MGP h eb vdd nw_gp sg13_lv_pmos W=2u L=0.13u
 MH h h s sub! sg13_lv_nmos W=1u L=2.5u
 RPD0 s q1 sub! rppd w=0.5u l=4.3u
 RPD1 q1 q2 sub! rppd w=0.5u l=4.3u
-RPD2 q2 vss sub! rppd w=0.5u l=4.3u
+RPD2 q2 gt sub! rppd w=0.5u l=4.3u
 MX x s vss sub! sg13_lv_nmos W=4u L=0.13u
 MX2 eb s vss sub! sg13_lv_nmos W=8u L=0.13u
 MSE eb gate vss sub! sg13_lv_nmos W=4u L=0.13u

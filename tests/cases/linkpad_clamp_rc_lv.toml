@@ -183,14 +183,15 @@ G = "gt"
 S = "vdd"
 B = "vdd"
 
-[devices.RPD]       # level stack load: 3 x 4.3 um rppd in series (sets the hold level)
+[devices.RPD]       # level stack load: 3 x 4.3 um rppd in series (sets the hold level), s to gt: the substrate tie RTG, not the ring's vss bus (rppd is poly, which Ant.e follows)
 type = "rppd"
 row = 6
 w = 0.5
 l = 4.3
 n = 3
 A = "s"
-B = "vss"
+B = "gt"
+
 
 # Target figures (compared with the measured ones by the tests; a miss must stand in UNMET.md).
 # Figure names are those of linkpad.sim.clamp; corner keys: tt/ss/ff at 27 C, or corner@degC.

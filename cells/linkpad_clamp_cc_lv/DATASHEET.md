@@ -27,7 +27,7 @@ Detector area, cc / rc: as placed 1324 / 2448 um^2 = 54 %; devices 304 / 589 um^
 | linkpad_clamp_cc_lv | ss | 0.456 | 8.6 nA | 966 | 0.27 | no | 21.7 uA |
 | linkpad_clamp_cc_lv | ss@125 | 0.384 | 970 nA | 87 | 0.26 | no | 236 uA |
 | linkpad_clamp_cc_lv | ff@-40 | 0.388 | 32.2 nA | 875 | 0.23 | no | 26.8 uA |
-| linkpad_clamp_cc_lv | ff | 0.342 | 780 nA | 94 | 0.23 | no | 196 uA |
+| linkpad_clamp_cc_lv | ff | 0.342 | 780 nA | 93 | 0.23 | no | 196 uA |
 | linkpad_clamp_cc_lv | ff@125 | 0.264 | 26.6 uA | 130 | 0.26 | no | 2.54 mA |
 | kit sg13g2_IOPadVdd (pre-layout) | tt@-40 | 0.680 | 362 fA | > window (2000) | 0.28 | no | 5.1 uA |
 | kit sg13g2_IOPadVdd (pre-layout) | tt | 0.632 | 18.2 pA | > window (2000) | 0.25 | no | 5.24 uA |
@@ -47,7 +47,7 @@ Detector area, cc / rc: as placed 1324 / 2448 um^2 = 54 %; devices 304 / 589 um^
 | `dips` | <= 0  | tt, ss | tt: 0; ss: 0 | met |
 | `iforce_rail_v` | <= 2.0 V | tt, ss | tt: 1.79; ss: 1.97 | met |
 | `hbm_rail_v` | <= 2.0 V | tt, ss | tt: 1.78; ss: 1.96 | met |
-| `poweron_return_ns` | <= 1000 ns | tt@-40, tt, tt@125, ss@-40, ss, ss@125, ff@-40, ff, ff@125 | tt@-40: > window (2000) (MISS); tt: 214; tt@125: 75; ss@-40: > window (2000) (MISS); ss: 966; ss@125: 87; ff@-40: 875; ff: 94; ff@125: 130 | **MISSED** |
+| `poweron_return_ns` | <= 1000 ns | tt@-40, tt, tt@125, ss@-40, ss, ss@125, ff@-40, ff, ff@125 | tt@-40: > window (2000) (MISS); tt: 214; tt@125: 75; ss@-40: > window (2000) (MISS); ss: 966; ss@125: 87; ff@-40: 875; ff: 93; ff@125: 130 | **MISSED** |
 | `ramp_trigger` | <= 0  | tt@-40, tt, tt@125, ss@-40, ss, ss@125, ff@-40, ff, ff@125 | tt@-40: no; tt: no; tt@125: no; ss@-40: no; ss: no; ss@125: no; ff@-40: no; ff: no; ff@125: no | met |
 | `leak_a` | <= 2.62e-08 A | tt | tt: 132 nA (MISS) | **MISSED** |
 | `leak_hot_a` | <= 5.2e-06 A | ff@125 | ff@125: 26.6 uA (MISS) | **MISSED** |
@@ -64,4 +64,4 @@ Methods:
 - Stated tolerance (what `make test` re-measures against; printed rounding added): vth_v +-(0.002), ontime_ns +-(2 % + 2), dips exact, pulse_rail_v +-(0.02), iforce_rail_v +-(0.02), iforce_settled_v +-(0.02), hbm_rail_v +-(0.02), hbm_rail_late_v +-(0.02), leak_a +-(3 %), poweron_return_ns +-(2 % + 5), ramp_gate_v +-(0.02), ramp_trigger exact, ramp_ipeak_a +-(5 % + 1e-09).
 - Seed paper clamp (130 nm, 1.2 V): about 620 ns on-time.
 
-Extraction: {'seconds': 2.1, 'resistors': 115, 'capacitors': 106}. Regenerate: `make all` (kit rows: `python -m linkpad.cli kit`).
+Extraction: {'seconds': 4.5, 'resistors': 115, 'capacitors': 106}. Regenerate: `make all` (kit rows: `python -m linkpad.cli kit`).
