@@ -94,31 +94,35 @@ fails, a quoted value that disagrees with the run fails, a figure not measured f
 | `sta_rate_gbps` (tt, ss) | the bit rate the routed core closes at, 1 / (period - WNS) (the core clock is the bit clock) | >= 2.0 tt, >= 1.5 ss |
 | `loop_max_rate_gbps` (tt, ss) | extracted loop (below), zero errors | >= 2.0 tt, >= 1.5 ss |
 
-## Status (2026-12-17, `make demo` on a clean clone of 4bba8a1, pinned: `taskset -c 2,3 make demo NUM_CORES=2`)
+## Status (2026-12-17, `make demo` on a clean clone of b13a08e, pinned: `taskset -c 6,7 make demo NUM_CORES=2`)
 
-The demo session (`make demo`, tests/test_demo_chip.py): 9 passed, 1501 s wall (25.0 min) on
-2 cores, of which the chip (`demo.py all`) took 1006 s and the extracted loop and its cut-leg
-copy the rest (earlier runs the same day: 1599 s and 1939 s, the host busier).
+The demo session (`make demo`, tests/test_demo_chip.py): 9 passed, 2613 s wall (43.6 min) on
+2 cores, of which the chip (`demo.py all`) took 1951 s. The host was busy: a fresh-clone
+`make all` and `make test` ran beside it on other cores. On 4bba8a1 with a quieter host it
+took 1501 s.
 
 | step | result | seconds (wall) |
 |---|---|---|
-| rtl (5 cases) | lock, zero errors on PRBS-7 and PRBS-15, flips counted, P/N swap reported | 0.7 |
-| flow | die 1170 um, 16 bond pads (linkpad_bondpad on every pad slot), every linkpad cell in the one ring, no stand-in, nothing borrowed; the ring's corners are linkpad_corner (4) and its 20 gaps (474 um) are filled exactly with 74 linkpad fillers (2/5/10/20 um; the 50 um width was not needed): no kit cell in the ring | 205 |
-| supply / pairs | every linkpad supply pin joined by abutment; both terminations against their receivers (gap 0) | 0.5 |
-| lvs_cells | all 17 placed linkpad cells match, as cells out of the merged GDS and in place (96 instances) | 444 |
-| lvs_chip | **match** (kit deck, deep, 3875 instances, every cell's CDL present) | 40 |
-| sta | tt setup +0.132 / hold +0.146 ns; ss setup **-0.419** / hold +0.258 ns; closes at 0.535 / 0.413 Gb/s (Liberty of linkpad_lvds_tx and _rx read for the pad arcs) | 0.4 |
-| drc | **0 markers** (kit deck, recommended rules and antenna on, whole chip) | 313 |
-| chip total | | 1006 |
+| rtl (5 cases) | lock and zero errors on PRBS-7 and PRBS-15; flips counted; the P/N swap reported | 1.7 |
+| flow | die 1170 um, 16 bond pads (linkpad_bondpad on every pad slot), every linkpad cell in the one ring, no stand-in, nothing borrowed; corners linkpad_corner (4), every gap filled exactly with linkpad fillers: no kit cell in the ring | 399 |
+| supply / pairs | every linkpad supply pin joined by abutment; both terminations against their receivers (gap 0) | 1.1 |
+| lvs_cells | every placed linkpad cell matches, both as a cell out of the merged GDS and in place | 1036 |
+| lvs_chip | **match** (kit deck, deep, 3869 instances, every cell's CDL present) | 66 |
+| sta | tt setup +0.108 / hold +0.142 ns; ss setup **-0.432** / hold +0.259 ns; closes at 0.529 / 0.411 Gb/s (the Liberty of linkpad_lvds_tx and _rx is read for the pad arcs) | 0.9 |
+| drc | **0 markers** (kit deck, recommended rules and antenna on, whole chip) | 440 |
+| chip total | | 1951 |
 
-Figures in UNMET.md (block `lvds_demo`): `sta_setup_slack_ns` ss -0.432, `sta_rate_gbps`
-0.534 / 0.414. DRC (all and ours), whole-chip LVS, per-cell LVS, hold slack and the loop rate
-(tt and ss) are met.
+Figures in UNMET.md (block `lvds_demo`): `sta_setup_slack_ns` ss -0.432 and `sta_rate_gbps`
+0.534 / 0.414 (the quote is within its 2 %). Met: DRC (all markers and ours), whole-chip LVS,
+per-cell LVS, hold slack, and the loop rate at tt and ss.
 
 DRC history: the first chip (before the pad exits, edge ties and antenna fixes) had 143
 markers; the 2026-12-16 runs went 136 (Pad.fR, Ant.e) -> 20 (Ant.e: gates on ring nets) ->
 10 (Ant.e: the bias reference's MM1 gate, reaching the ring's iovss through the poly of its
-rppd resistor) -> 0 (the resistor's ground end on a substrate tie of its own).
+rppd resistor) -> 0 (the resistor's ground end on a substrate tie of its own). On 2026-12-17
+the lv clamps' new hold path repeated that pattern: its rppd stack ended on the ring's vss,
+and the run on cf182c6 gave 16 Ant.e markers. With the stack on the clamps' substrate-tie net
+gt (b13a08e), the count is back to 0.
 
 **Whole-chip LVS history: the kit's ring cells could not match.** With the kit's corners and
 fillers in the ring, 2 nets (IOVSS, vss) stayed unmatched: the deck merges every ptap1 between
@@ -152,7 +156,7 @@ back. Per corner it runs PRBS-7 (127 bits) at the target rate and one step (0.5 
 | ss | 1.0 | 0 | 531 | 0.93 | 339 |
 | ss | 1.5 (target) | 0 | 364 | 0.85 | 334 |
 
-(`make demo` on clean clones of 558bd86 and 4bba8a1: the same figures.) `loop_max_rate_gbps`: tt > 2, ss > 1.5,
+(`make demo` on clean clones of 558bd86, 4bba8a1 and b13a08e: the same figures.) `loop_max_rate_gbps`: tt > 2, ss > 1.5,
 both met. Before 558bd86 the receiver missed 6 of 127 bits at 2 Gb/s (tt) with the eye at its
 pads open (315 mV, 0.61 UI): a single 1 after two 0s (bit 62 of the PRBS-7) reaches the pads
 as a +0.14 V pulse about 200 ps wide (the 3 pF at each end of the line), which the old
