@@ -58,9 +58,10 @@ ENV_KEEP = ("PATH", "HOME", "PDK_ROOT", "PDK")   # Magic's whole environment (se
 WORK_ROOT = "/tmp"        # not $TMPDIR: the scratch path's length must not depend on the host
 
 
-def magic_cmd(rc) -> list[str]:
-    """Magic in batch mode, address randomisation off for this process (util-linux setarch)."""
-    return ["setarch", platform.machine(), "-R", "magic", "-dnull", "-noconsole", "-rcfile", str(rc)]
+def magic_cmd(rc, repeatable=True) -> list[str]:
+    """Magic in batch mode; repeatable: address randomisation off for it (util-linux setarch)."""
+    cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(rc)]
+    return ["setarch", platform.machine(), "-R"] + cmd if repeatable else cmd
 
 
 def run_pex(gds, top, run_dir, repeatable=True) -> PexResult:
@@ -74,11 +75,9 @@ def run_pex(gds, top, run_dir, repeatable=True) -> PexResult:
     out = run_dir / f"{top}_pex.spice"
     rc = kit_path("libs.tech/magic/ihp-sg13g2.magicrc")
     env = kit_env()
-    cmd = magic_cmd(rc)
     if repeatable:
         env = {k: env[k] for k in ENV_KEEP if k in env}
-    else:
-        cmd = cmd[3:]
+    cmd = magic_cmd(rc, repeatable)
     with tempfile.TemporaryDirectory(prefix="linkpad_pex_", dir=WORK_ROOT) as work:
         work = Path(work)
         shutil.copyfile(gds, work / f"{top}.gds")

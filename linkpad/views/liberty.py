@@ -174,11 +174,10 @@ def read_table(text: str, cell: str, pin: str, related: str, table: str,
         tt = _name(t["timing_type"]) if "timing_type" in t else "combinational"
         if timing_type is not None and tt != timing_type:
             continue
-        g = [g for g in t.get_groups(table)]
-        if g:
-            i1 = np.asarray(g[0].get_array("index_1"), float).ravel()
-            i2 = np.asarray(g[0].get_array("index_2"), float).ravel()
-            return i1, i2, np.asarray(g[0].get_array("values"), float).reshape(len(i1), len(i2))
+        for g in t.get_groups(table):
+            i1 = np.asarray(g.get_array("index_1"), float).ravel()
+            i2 = np.asarray(g.get_array("index_2"), float).ravel()
+            return i1, i2, np.asarray(g.get_array("values"), float).reshape(len(i1), len(i2))
     raise KeyError(f"no {table} arc {related}->{pin} in {cell}")
 
 
