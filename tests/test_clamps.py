@@ -318,3 +318,26 @@ def test_kit_rows_check_catches_a_wrong_port_order():
     """Damaged copy: the typed port order the kit rows once used (rail on the kit's vdd port)."""
     bad = dataclasses.replace(S.dut_kit("hv"), ports=["iovss", "iovdd", "vss", "vdd"])
     assert kit_rail_problems(bad, BUILD / "kit_rows" / "bad")
+
+
+# ---- power-on return: judged on the window, not on the solver's final point
+def _poweron_trace(step_at):
+    """A synthetic rail current: 1 mA until 800 ns after the edge, then 1 pA, with a 100 pA
+    step at `step_at` (the solver's final-point artefact, seen on cc_hv ss)."""
+    t = [S.POWERON_EDGE + k * 5e-9 for k in range(round((S.POWERON_WINDOW + S.POWERON_PAST) / 5e-9) + 1)]
+    iv = [1e-3 if tt < S.POWERON_EDGE + 800e-9 else 1e-12 for tt in t]
+    iv[min(range(len(t)), key=lambda k: abs(t[k] - step_at))] = 1e-10
+    return t, iv
+
+
+def test_poweron_return_ignores_a_step_past_the_window():
+    end = S.POWERON_EDGE + S.POWERON_WINDOW
+    t, iv = _poweron_trace(end + S.POWERON_PAST)
+    assert t[-1] > end and iv[-1] == 1e-10
+    assert abs(S.return_time(t, iv, 2e-11, end) - 800e-9) <= 5e-9
+
+
+def test_poweron_return_check_catches_judging_the_final_point():
+    """Damaged copy: the window taken as the whole transient, final point included."""
+    t, iv = _poweron_trace(S.POWERON_EDGE + S.POWERON_WINDOW + S.POWERON_PAST)
+    assert S.return_time(t, iv, 2e-11, t[-1]) == math.inf

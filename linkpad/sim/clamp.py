@@ -370,16 +370,9 @@ def leak(dut, corner, temp, run_dir, tag):
     return vals["ileak"]
 
 
-def poweron(dut, corner, temp, ileak, run_dir, tag):
-    """Judged on the window only; the transient runs POWERON_PAST beyond it, because the
-    solver's final time point can carry a current step of its own (cc_hv ss: -1.3e-10 A after
-    -9e-12 A the point before), which read a ~870 ns return as "> window"."""
-    vnom = DOMAINS[dut.domain]["vnom"]
-    body = f"Vdd rail 0 PWL(0 0 {POWERON_EDGE:g} {vnom:g})"
-    end = POWERON_EDGE + POWERON_WINDOW
-    t, (iv,) = _tran(dut, corner, temp, "2 ns power-on", body, run_dir, f"{tag}_poweron",
-                     ["i(Vdd)"], end + POWERON_PAST, 5e-9)
-    lim = 2 * abs(ileak)
+def return_time(t, iv, lim, end):
+    """Seconds after the power-on edge until |i| stays within lim, judged on samples up to
+    `end` only; math.inf when it is still above at the window's last sample."""
     last, t_end = 0.0, 0.0
     for tt, i in zip(t, iv):
         if tt > end:
@@ -387,7 +380,20 @@ def poweron(dut, corner, temp, ileak, run_dir, tag):
         t_end = tt
         if abs(i) > lim:
             last = tt
-    ret = math.inf if last >= t_end - 1e-12 else max(0.0, last - POWERON_EDGE)
+    return math.inf if last >= t_end - 1e-12 else max(0.0, last - POWERON_EDGE)
+
+
+def poweron(dut, corner, temp, ileak, run_dir, tag):
+    """Judged on the window only; the transient runs POWERON_PAST beyond it, because the
+    solver's final time point can carry a current step of its own (seen by the hv clamp work on
+    cc_hv ss: -1.3e-10 A after -9e-12 A the point before), which read a ~870 ns return as
+    "> window"."""
+    vnom = DOMAINS[dut.domain]["vnom"]
+    body = f"Vdd rail 0 PWL(0 0 {POWERON_EDGE:g} {vnom:g})"
+    end = POWERON_EDGE + POWERON_WINDOW
+    t, (iv,) = _tran(dut, corner, temp, "2 ns power-on", body, run_dir, f"{tag}_poweron",
+                     ["i(Vdd)"], end + POWERON_PAST, 5e-9)
+    ret = return_time(t, iv, 2 * abs(ileak), end)
     return {"poweron_return_ns": ret * 1e9}
 
 
