@@ -22,7 +22,7 @@ from pathlib import Path
 from linkpad import netlist
 from linkpad.draw import block, diode, mos, res
 from linkpad.draw.core import Box, Cell, snap, snap_up
-from linkpad.draw.ring import EDGE, drop, pad_exit_fingers, ring_slice
+from linkpad.draw.ring import EDGE, drop, pad_exit_fingers, pair_port, ring_slice
 from linkpad.draw.via import cut_array
 from linkpad.pdk import frame
 from linkpad.rules import rule
@@ -77,6 +77,8 @@ ESD_Y = (4.0, 45.0)          # ESD rows placed against the LEF ring buses: the l
                              # (y >= 66) and its collector ring the iovss bus (y <= 60)
 BAR_H = 2.8                  # Metal3 bar, PADP diodes to its exit fingers (BAR_Y0 .. bus - Mn.f)
 BAR_Y0 = 3.6                 # Metal3 bar bottom: clear of the bond pad's Metal3 (ends at y 0) by > Mn.f
+PORT_LAND = 5.0              # a pair-port line's run over its pad's first exit finger: room for a
+                             # Via2 array (Vn.a, Vn.b1, Vn.c1), as the receiver's PORT_LAND
 COLLECT = (M2_SP, ROW_Y0 - M2_SP)   # Metal1 collector under the exit fingers: Mn.f-class margin
                              # from the die edge and from the first tracks (ROW_Y0)
 
@@ -259,6 +261,20 @@ def build(name: str = NAME, cdl=CDL, rows=ROWS) -> Cell:
     top.box("Metal3", bar)
     for b in (near, padp_stripe):
         cut_array(top, "Via2", Box(b.x0, bar.y0, b.x1, bar.y1))
+    # ---- the pair port at the left edge (draw/ring.pair_port), as the receiver's: where
+    # linkpad_lvds_tap abuts to take the pad pair to the core side.  Each line runs from the
+    # edge over its pad's first exit finger (Via2 arrays onto every finger it crosses of its
+    # own net); PADN's passes over PADP's fingers (no via there).  PADP's line lies in the
+    # band of the PADP bar (Metal3, same net) and stops short of it.
+    for n in ("PADP", "PADN"):
+        first = min(fingers[n], key=lambda b: b.x0)
+        line = pair_port(top, n, 0.0, first.x0 + PORT_LAND, f)
+        if n == "PADP" and line.x1 > bar.x0 - rule("Mn.f"):
+            raise ValueError(f"PADP pair-port line ends at x {line.x1}, into the PADP bar's space (x {bar.x0})")
+        for fb in fingers[n]:
+            ov = Box(max(fb.x0, line.x0), line.y0, min(fb.x1, line.x1), line.y1)
+            if ov.w > 0:
+                cut_array(top, "Via2", ov)
     top.esd = (lo, hi)
 
     # ---- core-side pins (top edge, Metal2)

@@ -96,7 +96,11 @@ def test_demo_terminations_against_their_receivers(demo_chip):
     nets there: no routed wire); the whole-chip LVS then sees the pad nets whole."""
     import chip
     rc, res = demo_chip
-    assert [(p["term"], p["rx"]) for p in res["pairs"]] == chip.PAIRS
+    assert [(p["term"], p["rx"]) for p in res["pairs"]] == [(t, r) for t, r, _ in chip.PAIRS]
+    mirror = {"R0": "MY", "MX": "R180"}
+    for p, (_, _, m) in zip(res["pairs"], chip.PAIRS):
+        mover, anchor = p["orient"]
+        assert mover == (mirror.get(anchor, anchor) if m else anchor), p
     assert all(p["abut"] for p in res["pairs"]), res["pairs"]
 
 
@@ -126,9 +130,9 @@ def test_demo_drc_lvs_sta_figures_met_or_listed(demo_chip):
     assert res["drc"]["antenna"] is True
     assert {"linkpad_lvds_tx", "linkpad_lvds_rx"} <= set(res["sta"]["tt"]["our_liberty"]), res["sta"]["tt"]
     assert res["lvs_chip"]["no_cdl"] == [], res["lvs_chip"]["no_cdl"]
-    rows = [r for r in targets.compare(BLOCK, demo.figures(res)) if not r.figure.startswith("loop_")]
+    rows = [r for r in targets.compare(BLOCK, demo.figures(res)) if not r.figure.endswith("loop_max_rate_gbps")]
     probs = targets.audit(rows, targets.read_unmet(), {BLOCK})
-    probs = [p for p in probs if "'loop_" not in p]
+    probs = [p for p in probs if "loop_max_rate_gbps'" not in p]
     assert probs == [], "\n".join(probs)
 
 
@@ -151,10 +155,10 @@ def loop():
 @pytest.mark.xdist_group("demo")
 def test_demo_loop_rate_met_or_listed(loop):
     loopbench, m = loop
-    rows = [r for r in targets.compare(BLOCK, m["figures"]) if r.figure.startswith("loop_")]
-    assert rows, "no loop target"
+    rows = [r for r in targets.compare(BLOCK, m["figures"]) if r.figure.endswith("loop_max_rate_gbps")]
+    assert {r.figure for r in rows} == {"loop_max_rate_gbps", "board_loop_max_rate_gbps"}, rows
     probs = targets.audit(rows, targets.read_unmet(), {BLOCK})
-    probs = [p for p in probs if "'loop_" in p]
+    probs = [p for p in probs if "loop_max_rate_gbps'" in p]
     assert probs == [], "\n".join(probs)
 
 

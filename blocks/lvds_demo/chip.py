@@ -3,8 +3,12 @@ stand-in views for linkpad cells that do not exist yet.
 
 Ring (every ring cell a linkpad cell, or a kit corner/filler as itself):
   clock, reset and mode come in through LVDS receivers; the PRBS leaves through the loop
-  driver and comes back (off chip: bond wire, package, board) into the loop receiver,
-  terminated on chip; the checker's status frame leaves through a second driver.
+  driver's pads and crosses to the loop receiver's pads ON CHIP (issue 14): each end's
+  linkpad_lvds_tap takes the pad pair from the ring's pair port to TopMetal2 at the core
+  edge, and the pair between the two taps is routed by the measured rule
+  (routing_rule.tcl, docs/routing_rule.md), terminated at the receiver.  Both pads keep
+  their bond pads (the link can be probed or driven from outside).  The checker's status
+  frame leaves through a second driver, off chip.
 
 STAND-INS: a cell of the plan that has no cells/<cell>/<cell>.lef yet is replaced, for
 developing the flow only, by a stand-in generated here into build/lvds_demo/standin/:
@@ -39,6 +43,8 @@ CELLS = {
         "model": "    assign Y = EN ? (PADP === 1'b1 && PADN === 1'b0) : 1'b0;\n"},
     # PADP/PADN by abutment at the receiver's left edge (the pair port), CT at the core edge
     "linkpad_lvds_term": {"pads": [], "core": [("CT", "INOUT")], "pair": ["PADP", "PADN"], "model": ""},
+    # pair port on both edges (a pass-through); PADP/PADN again on TopMetal2 at the core edge
+    "linkpad_lvds_tap": {"pads": [], "core": [], "pair": ["PADP", "PADN"], "model": ""},
     "linkpad_lvds_bias": {"pads": [], "core": [(p, "OUTPUT") for p in ("IB_TX0", "IB_TX1", "IB_RX0", "IB_RX1")],
                           "model": ""},
     # power pads: the bond pad lands on the supply's own pin at the die edge
@@ -79,18 +85,35 @@ INSTANCES = [
       for k, n in RX.items()),
     ("u_term_clk", "linkpad_lvds_term", {"PADP": "clk_p", "PADN": "clk_n"}),
     ("u_term_data", "linkpad_lvds_term", {"PADP": "din_p", "PADN": "din_n"}),
+    # the on-chip loop (issue 14): the data driver's and receiver's pad pairs at the core edge
+    *((t, "linkpad_lvds_tap", {"PADP": "din_p", "PADN": "din_n"}) for t in ("u_tap_dt", "u_tap_dr")),
 ]
-# each termination is listed just before its receiver and moved against it after place_pads
-# (demo.py): the pair port joins them at the receiver's left edge, which on the NORTH (MX) and
-# SOUTH (R0) rows faces west, as the lists run
-PAIRS = [("u_term_clk", "u_rx_clk"), ("u_term_data", "u_rx_data")]
+# The loop's pad nets are one net on chip: the driver's pads, its tap, the routed pair, the
+# receiver's tap, termination and pads (chip.LOOP names it by the receiver's side, din_*).
+LOOP = {"dout_p": "din_p", "dout_n": "din_n"}
+INSTANCES = [(i, c, {p: LOOP.get(n, n) for p, n in conn.items()}) for i, c, conn in INSTANCES]
+# The routed pair (routing_rule.tcl's lp_route_pair): driver-end tap (the shield's tie),
+# receiver-end tap, nets P and N, the shield's net.
+PAIR_ROUTE = {"near": "u_tap_dt", "far": "u_tap_dr", "p": "din_p", "n": "din_n", "shield": "VSS"}
+# (mover, anchor, mirrored): each mover is placed after place_pads against its anchor's left
+# edge (cell frame), where the pair ports meet (draw/ring.pair_port), in this order (a chain:
+# term -> tap -> receiver); on the NORTH (MX) and SOUTH (R0) rows that edge faces west, as
+# the lists run.  mirrored: the mover takes its anchor's orientation mirrored in x (MY / R180),
+# so the receiver-end tap presents its core pins in the order the routed pair arrives in.
+PAIRS = [("u_term_clk", "u_rx_clk", False),
+         ("u_tap_dt", "u_tx_data", False),
+         ("u_tap_dr", "u_rx_data", True),
+         ("u_term_data", "u_tap_dr", False)]
+# cells with the pair port on both edges: an anchor of any orientation
+PASS_THROUGH = ("linkpad_lvds_tap",)
 SIDES = {
     "NORTH": ["u_pad_vdd", "u_term_clk", "u_rx_clk", "u_rx_rst"],
-    "EAST": ["u_tx_data", "u_bias_a", "u_pad_iovdd"],
-    "SOUTH": ["u_term_data", "u_rx_data", "u_rx_mode", "u_bias_b"],
+    "EAST": ["u_bias_a", "u_pad_iovdd", "u_rx_mode"],
+    "SOUTH": ["u_tap_dt", "u_tx_data", "u_term_data", "u_tap_dr", "u_rx_data", "u_bias_b"],
     "WEST": ["u_tx_stat", "u_pad_vss", "u_pad_iovss"],
 }
-PORTS = [n for _, c, conn in INSTANCES if CELLS[c]["pads"] for p, n in conn.items() if p in CELLS[c]["pads"]]
+PORTS = list(dict.fromkeys(n for _, c, conn in INSTANCES if CELLS[c]["pads"]
+                          for p, n in conn.items() if p in CELLS[c]["pads"]))
 
 
 def real(cell: str) -> bool:

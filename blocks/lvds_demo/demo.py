@@ -9,6 +9,8 @@ Steps (all, in this order; results.json is deleted when a run starts with rtl):
              place_pads / connect_by_abutment / place_bondpad, the core synthesised
              and routed -> 6_final.gds (merged)
   supply     every linkpad supply pin joined by abutment, and on its own ring net
+  pair       the on-chip loop's pair read back from the final database and measured against
+             the routing rule (drawn after PDN by routing_rule.tcl's lp_route_pair)
   png        a picture of the chip
   lvs_cells  each linkpad cell out of the merged GDS against its hand CDL (as a cell and in place)
   lvs_chip   kit LVS of the whole chip (deep): netlist = the flow's 6_final.v + our hand CDLs
@@ -298,16 +300,26 @@ def bond_slots(lef: Path, cell: str, bp_w: float) -> list[tuple[str, float]]:
     return [(name, k * pitch + (pitch - bp_w) / 2) for k, name in sorted(slots.items())]
 
 
-PAIR_TCL = """# linkpad: each termination against its receiver's left edge (cell frame), where the two
-# pair ports meet (linkpad/draw/ring.pair_port); N (R0) and FS (MX) rows only: there the
-# cell's left edge faces west
+PAIR_TCL = """# linkpad: each mover against its anchor's left edge (cell frame), where the two pair
+# ports meet (linkpad/draw/ring.pair_port), in the plan's order (chains: term -> tap -> rx);
+# N (R0) and FS (MX) rows only: there the cell's left edge faces west.  A mirrored mover
+# takes the anchor's orientation mirrored in x (R0 -> MY, MX -> R180); an anchor whose
+# pair port runs through it (linkpad_lvds_tap) may be mirrored itself.
 set lp_pair_block [ord::get_db_block]
 set lp_pair_out [open {{{out}}} w]
-foreach {{t r}} {{{pairs}}} {{
+array set lp_mirror {{R0 MY MX R180}}
+set lp_through [list {through}]
+foreach {{t r m}} {{{pairs}}} {{
   set ti [$lp_pair_block findInst $t]
   set ri [$lp_pair_block findInst $r]
   set o [$ri getOrient]
-  if {{$o ne "R0" && $o ne "MX"}} {{ error "linkpad pair: $r has orientation $o (N/S rows only)" }}
+  set thru [expr {{[lsearch -exact $lp_through [[$ri getMaster] getName]] >= 0}}]
+  if {{!$thru && $o ne "R0" && $o ne "MX"}} {{ error "linkpad pair: $r has orientation $o (N/S rows only)" }}
+  if {{$thru && [lsearch -exact {{R0 MX MY R180}} $o] < 0}} {{ error "linkpad pair: $r has orientation $o (N/S rows only)" }}
+  if {{$m}} {{
+    if {{![info exists lp_mirror($o)]}} {{ error "linkpad pair: cannot mirror $t against $r ($o)" }}
+    set o $lp_mirror($o)
+  }}
   set st [$ti getPlacementStatus]
   $ti setPlacementStatus PLACED
   $ti setOrient $o
@@ -317,7 +329,7 @@ foreach {{t r}} {{{pairs}}} {{
   $ti setLocation [expr {{[lindex $loc 0] + [$rb xMin] - [$tb xMax]}}] [expr {{[lindex $loc 1] + [$rb yMin] - [$tb yMin]}}]
   $ti setPlacementStatus $st
   set tb [$ti getBBox]
-  puts $lp_pair_out "PAIR $t $r [$tb xMax] [$rb xMin] [$tb yMin] [$rb yMin] [$tb yMax] [$rb yMax]"
+  puts $lp_pair_out "PAIR $t $r [$tb xMax] [$rb xMin] [$tb yMin] [$rb yMin] [$tb yMax] [$rb yMax] [$ti getOrient] [$ri getOrient]"
 }}
 close $lp_pair_out
 """
@@ -328,7 +340,8 @@ def pair_hook() -> tuple[str, str]:
     after place_pads, before the fillers."""
     out = B.out / "pairs.txt"
     tcl = B.src / "pairs.tcl"
-    tcl.write_text(PAIR_TCL.format(out=out, pairs=" ".join(f"{t} {r}" for t, r in chip.PAIRS)))
+    tcl.write_text(PAIR_TCL.format(out=out, pairs=" ".join(f"{t} {r} {int(m)}" for t, r, m in chip.PAIRS),
+                                   through=" ".join(chip.PASS_THROUGH)))
     return "# Place Corner Cells and Filler\n", f"source {tcl}\n# Place Corner Cells and Filler\n"
 
 
@@ -337,9 +350,9 @@ def pairs_abut() -> list[dict]:
     is the receiver's left edge at the same y span (database units)."""
     out = []
     for line in (B.out / "pairs.txt").read_text().splitlines():
-        _, t, r, txr, rxl, ty0, ry0, ty1, ry1 = line.split()
+        _, t, r, txr, rxl, ty0, ry0, ty1, ry1, to, ro = line.split()
         out.append({"term": t, "rx": r, "abut": txr == rxl and ty0 == ry0 and ty1 == ry1,
-                    "gap_dbu": int(rxl) - int(txr)})
+                    "gap_dbu": int(rxl) - int(txr), "orient": [to, ro]})
     return out
 
 
@@ -347,7 +360,9 @@ def plan(v, sides):
     widths = {}
     for inst, cell, _ in instances(v):
         widths[inst] = orfs.lef_size(v[cell]["lef"], cell)[0]
-    row_len = max(sum(widths[i] for i in row) + GAP * (len(row) + 1) for row in sides.values())
+    movers = {t for t, _, _ in chip.PAIRS}     # placed against a neighbour: no gap of their own
+    row_len = max(sum(widths[i] for i in row) + GAP * (len([i for i in row if i not in movers]) + 1)
+                  for row in sides.values())
     row_len = max(row_len, MIN_ROW)
     die = math.ceil((2 * (orfs.io_offset() + orfs.io_length()) + row_len) / 10.0) * 10.0
     return die
@@ -368,6 +383,59 @@ def sides_of(v):
             row = next(r for r in sides.values() if after in r)
             row.insert(row.index(after) + 1, f"u_{c}")
     return sides
+
+
+# ------------------------------------------------------------------ the routed pair (issue 14)
+RULE_TCL = HERE / "routing_rule.tcl"
+PAIR_ROUTE_TCL = """# generated by blocks/lvds_demo/demo.py: the on-chip loop's pair, drawn by the routing
+# rule (routing_rule.tcl) right after PDN generation, before any signal routing
+source {rule}
+lp_route_pair {near} {far} {width} {space} {clear} {layer} {damage}
+"""
+PAIR_DUMP_TCL = """read_db {odb}
+source {rule}
+lp_dump_pair {near} {far} {shield} {layer} {halo} {out}
+"""
+
+
+def pair_rule() -> dict:
+    """The rule the demonstrator routes its pair by: the study's chosen point (layer, width;
+    tests/cases/shield_study.toml) at the layer's minimum space for that width (linkpad.rules,
+    as the study drew it), the first line `clear` = one space inside the ring's edge."""
+    from linkpad.sim import shield
+    pt = shield.load_study()["point"]
+    space = shield.min_space(pt["layer"], pt["width"])
+    return {"layer": pt["layer"], "width": pt["width"], "space": space, "clear": space,
+            "tie": pt["tie"], "lengths_um": [min(shield.load_study()["study"]["lengths"]),
+                                             max(shield.load_study()["study"]["lengths"])]}
+
+
+def pair_route_tcl(damage: str = "") -> Path:
+    """Write the POST_PDN_TCL that draws the pair (damage: routing_rule.tcl's damaged copies)."""
+    r = pair_rule()
+    if r["tie"] != "near":
+        raise SystemExit(f"shield_study.toml [point] tie = {r['tie']!r}: lp_route_pair ties the shield at the near end only")
+    tcl = B.src / "pair_route.tcl"
+    tcl.write_text(PAIR_ROUTE_TCL.format(rule=RULE_TCL, near=chip.PAIR_ROUTE["near"], far=chip.PAIR_ROUTE["far"],
+                                         width=r["width"], space=r["space"], clear=r["clear"], layer=r["layer"],
+                                         damage=f'"{damage}"'))
+    return tcl
+
+
+def step_pair(res):
+    """The routed pair read back from the final database and measured against the rule
+    (linkpad/verify/pair_rule.py)."""
+    from linkpad.verify import pair_rule as pr
+    d = B.out / "pair"
+    d.mkdir(parents=True, exist_ok=True)
+    r = pair_rule()
+    dump = d / "pair_dump.txt"
+    tcl = d / "pair_dump.tcl"
+    tcl.write_text(PAIR_DUMP_TCL.format(odb=B.final("6_final.odb"), rule=RULE_TCL, near=chip.PAIR_ROUTE["near"],
+                                        far=chip.PAIR_ROUTE["far"], shield=chip.PAIR_ROUTE["shield"],
+                                        layer=r["layer"], halo=10 * r["width"], out=dump))
+    orfs.sh(["openroad", "-no_init", "-exit", tcl], d / "pair_dump.log", env=orfs.flow_env())
+    res["pair"] = dict(pr.figures(pr.read_dump(dump), r["layer"], r["width"], r["space"]), rule=r)
 
 
 def write_sources(res, swap=False):
@@ -417,7 +485,8 @@ def write_sources(res, swap=False):
         libs=libs, die=(die, die), core=(c0, c0, die - c0, die - c0), sides=sides,
         extra=[f"export IO_BONDPAD_NAME = {bp}", f"export IO_BONDPAD_SIZE = {bp_size:g}",
                "export IO_FILLER_CELLS = " + " ".join(ring_fill_cells()[0]),
-               "export PLACE_DENSITY = 0.5", "export TNS_END_PERCENT = 100"])
+               "export PLACE_DENSITY = 0.5", "export TNS_END_PERCENT = 100",
+               f"export POST_PDN_TCL = {pair_route_tcl()}"])
     res["die_um"] = [die, die]
     res["sides"] = sides
     res["cells"] = cells
@@ -430,12 +499,14 @@ set clk_period {period:.4f}
 # the core clock arrives through the clock receiver: its Y pin is the clock source
 create_clock -name core_clock -period $clk_period [get_pins u_rx_clk/Y]
 set_clock_uncertainty 0.05 [get_clocks core_clock]
-# The loop leaves through the drivers' pads and returns off chip with a phase the board
-# sets (the checker aligns to any whole-bit latency): the pad arcs of our Liberty time
-# flop -> A -> PADP/PADN to the pads within the period, and PADP/PADN -> Y -> flop from
-# a returning bit whose eye centre the board puts at the clock edge (half a period early).
-set_output_delay 0 -clock core_clock [get_ports {{dout_p dout_n stat_p stat_n}}]
-set_input_delay [expr {{$clk_period / 2}}] -clock core_clock [get_ports {{din_p din_n}}]
+# The loop crosses on chip (issue 14): flop -> A -> driver -> routed pair -> receiver -> Y
+# -> checker flop, timed through our Liberty's pad arcs.  The checker takes any whole-bit
+# latency; the loop is designed for two: a bit launched at one edge is captured at the
+# second edge after it (setup, multicycle 2) and must not arrive before the first (hold,
+# multicycle 1).  The status frame leaves off chip: its pads within the period.
+set_output_delay 0 -clock core_clock [get_ports {{din_p din_n stat_p stat_n}}]
+set_multicycle_path -setup 2 -through [get_pins u_rx_data/Y]
+set_multicycle_path -hold 1 -through [get_pins u_rx_data/Y]
 # reset and mode are static during a run
 set_false_path -through [get_pins {{u_rx_rst/Y u_rx_mode/Y}}]
 """
@@ -722,15 +793,38 @@ read_sdc {sdc}
 create_clock -name core_clock -period {period} [get_pins u_rx_clk/Y]
 set_clock_uncertainty 0.05 [get_clocks core_clock]
 set_propagated_clock [all_clocks]
-set_input_delay [expr {{{period} / 2}}] -clock core_clock [get_ports {{din_p din_n}}]
-set_output_delay 0 -clock core_clock [get_ports {{dout_p dout_n stat_p stat_n}}]
+set_output_delay 0 -clock core_clock [get_ports {{din_p din_n stat_p stat_n}}]
+set_multicycle_path -setup 2 -through [get_pins u_rx_data/Y]
+set_multicycle_path -hold 1 -through [get_pins u_rx_data/Y]
 read_spef {spef}
 report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -digits 3
 report_checks -path_delay min -digits 3
+report_checks -path_delay max -through [get_pins u_rx_data/Y] -format full_clock_expanded -digits 3
+report_checks -path_delay min -through [get_pins u_rx_data/Y] -digits 3
 puts "WNS_MAX [sta::worst_slack -max]"
 puts "WNS_MIN [sta::worst_slack -min]"
 puts "TNS_MAX [sta::total_negative_slack -max]"
+# the worst setup slack of the on-chip loop (two cycles) and of the rest (one cycle), apart
+set lp_loop [find_timing_paths -path_delay max -through [get_pins u_rx_data/Y]]
+if {{[llength $lp_loop]}} {{ puts "LOOP_WNS_MAX [get_property [lindex $lp_loop 0] slack]" }}
+set lp_rest [find_timing_paths -path_delay max -group_path_count 1000 -sort_by_slack]
+foreach pth $lp_rest {{
+  set thru 0
+  foreach pin [get_property $pth pins] {{ if {{[get_full_name $pin] eq "u_rx_data/Y"}} {{ set thru 1 }} }}
+  if {{!$thru}} {{ puts "REST_WNS_MAX [get_property $pth slack]"; break }}
+}}
 """
+
+
+def fmax_ghz(g: dict, period_ns: float) -> float | None:
+    """The core clock this netlist would close at: a one-cycle path's slack moves one for one
+    with the period (period - slack), the two-cycle loop's two for one (period - slack / 2);
+    the lower of the two.  g: the STA log's WNS_MAX, LOOP_WNS_MAX, REST_WNS_MAX."""
+    if "LOOP_WNS_MAX" in g and "REST_WNS_MAX" in g:
+        return min(1.0 / (period_ns - g["REST_WNS_MAX"]), 1.0 / (period_ns - g["LOOP_WNS_MAX"] / 2))
+    if "WNS_MAX" in g:
+        return 1.0 / (period_ns - g["WNS_MAX"])
+    return None
 
 
 def step_sta(res):
@@ -755,10 +849,10 @@ def step_sta(res):
         log = d / f"sta_{corner}.log"
         orfs.sh(["sta", "-no_init", "-exit", tcl], log, env=orfs.flow_env())
         text = log.read_text()
-        g = {k: float(v) for k, v in re.findall(r"^(WNS_MAX|WNS_MIN|TNS_MAX) (\S+)", text, re.M)}
-        # the core clock this netlist would close at: the period less the worst setup slack
-        fmax = 1.0 / (1.0 / rate_gbps() - g["WNS_MAX"]) if "WNS_MAX" in g else None
+        g = {k: float(v) for k, v in re.findall(r"^(WNS_MAX|WNS_MIN|TNS_MAX|LOOP_WNS_MAX|REST_WNS_MAX) (\S+)", text, re.M)}
+        fmax = fmax_ghz(g, 1.0 / rate_gbps())
         out[corner] = {"setup_slack_ns": g.get("WNS_MAX"), "hold_slack_ns": g.get("WNS_MIN"),
+                       "loop_setup_slack_ns": g.get("LOOP_WNS_MAX"), "rest_setup_slack_ns": g.get("REST_WNS_MAX"),
                        "fmax_ghz_estimate": round(fmax, 3) if fmax else None,
                        "tns_ns": g.get("TNS_MAX"), "our_liberty": ours, "log": str(log)}
     res["sta"] = dict(out, rate_gbps=rate_gbps(), period_ns=1.0 / rate_gbps())
@@ -822,6 +916,9 @@ def verdict(res):
             bad.append(f"LVS {r['cell']}")
     if "lvs_chip" in res and not res["lvs_chip"]["match"]:
         bad.append("whole-chip LVS")
+    pr = res.get("pair")
+    if pr and (pr["pair_offrule_boxes"] or pr["pair_offrule_um"] or pr["shield_far_ties"] or pr["shield_near_ties"] < 2):
+        bad.append(f"pair not routed by the rule: {({k: v for k, v in pr.items() if k != 'rule'})}")
     if "drc" in res and res["drc"]["count"]:
         bad.append(f"DRC {res['drc']['count']} markers")
     for c in ("tt", "ss"):
@@ -861,12 +958,15 @@ def figures(res) -> dict:
                 out.setdefault(fig, {})[c] = round(x[key], 3)
         if x.get("fmax_ghz_estimate") is not None:
             out.setdefault("sta_rate_gbps", {})[c] = round(x["fmax_ghz_estimate"], 3)
+    for fig in ("pair_offrule_boxes", "pair_offrule_um", "shield_near_ties", "shield_far_ties", "pair_length_um"):
+        if fig in res.get("pair", {}):
+            out[fig] = {"chip": res["pair"][fig]}
     return out
 
 
-STEPS = {"rtl": step_rtl, "flow": step_flow, "supply": step_supply, "png": step_png,
+STEPS = {"rtl": step_rtl, "flow": step_flow, "supply": step_supply, "pair": step_pair, "png": step_png,
          "lvs_cells": step_lvs_cells, "lvs_chip": step_lvs_chip, "sta": step_sta, "drc": step_drc}
-DEFAULT = ["rtl", "flow", "supply", "png", "lvs_cells", "lvs_chip", "sta", "drc"]
+DEFAULT = ["rtl", "flow", "supply", "pair", "png", "lvs_cells", "lvs_chip", "sta", "drc"]
 
 
 def main(argv):

@@ -1,7 +1,9 @@
-"""The demonstrator's extracted-loop rate bench (issue 13 item 4).
+"""The demonstrator's extracted-loop rate bench (issue 13 item 4, issue 14).
 
-driver (extracted) -> package -> 10 cm line -> package -> termination (extracted)
--> receiver (extracted), with the bias cell (extracted) feeding both; the driver's A pin
+The chip's loop, on chip: driver (extracted) -> linkpad_lvds_tap -> the routed TopMetal2
+pair with its shield (the routing rule's line model) -> tap -> termination (extracted) ->
+receiver (extracted); and the same cells over a board: driver -> package -> 10 cm line ->
+package -> termination -> receiver.  The bias cell (extracted) feeds both; the driver's A pin
 is driven by the PRBS bit sequence (PRBS-7, >= 127 bits; PRBS-15, >= 1000 bits); the
 receiver's Y is sampled once per bit (at the bit's centre, after the loop latency found
 from the data) and compared with the sent bits. The rate is swept; the highest rate with
@@ -28,7 +30,7 @@ from linkpad.sim.ngspice import dio_lines, model_lines, run_many
 
 ROOT = Path(__file__).resolve().parents[2]
 CELLS = {"tx": "linkpad_lvds_tx", "bias": "linkpad_lvds_bias",
-         "term": "linkpad_lvds_term", "rx": "linkpad_lvds_rx"}
+         "term": "linkpad_lvds_term", "rx": "linkpad_lvds_rx", "tap": "linkpad_lvds_tap"}
 
 # Package and board per pad (issue 13 item 4): bond wire ~1 nH, pad 1 pF, board 2 pF,
 # and 10 cm of 100 ohm differential line. The element values live in lvds.py's package
@@ -151,12 +153,16 @@ def channel(leg: str, die_tx: str, die_rx: str) -> str:
 
 
 def loop_deck(ex: dict, bits: list[int], rate_gbps: float, corner: str, cut_leg: bool = False,
-              rx_line=None) -> str:
+              rx_line=None, board: bool = True) -> str:
     """The ngspice deck of one loop run (ex = {role: Dut}). cut_leg: the damaged copy (the
     termination's PADN leg open) for the catch check. rx_line: an on-chip pair between the
     receiver's pads and the termination + receiver (the routing study, linkpad/sim/shield.py):
     a callable (pad_p, pad_n, far_p, far_n, ui, t_bits) -> netlist lines; None: the pads are
-    the receiver's inputs."""
+    the receiver's inputs.  board=False: the demonstrator's ON-CHIP loop (issue 14): no
+    package and no board; the driver's pads -> its linkpad_lvds_tap -> rx_line (the routed
+    pair, required) -> the receiver's tap -> termination and receiver."""
+    if not board and rx_line is None:
+        raise ValueError("the on-chip loop needs its pair (rx_line)")
     lvds = _lvds()
     ui = 1e-9 / rate_gbps
     sup = supply_nets()
@@ -170,7 +176,11 @@ def loop_deck(ex: dict, bits: list[int], rate_gbps: float, corner: str, cut_leg:
     L.append(ex["bias"].inst({**sup, **BIAS_NETS}, "Xbias"))
     L.append(ex["tx"].inst({**sup, "A": "a", "EN": "en", "IBIAS": BIAS_NETS["IB_TX0"],
                             "PADP": "txp", "PADN": "txn"}, "Xtx"))
-    if rx_line is None:
+    if not board:
+        L.append(ex["tap"].inst({**sup, "PADP": "txp", "PADN": "txn"}, "Xtapt"))
+        L.append(ex["tap"].inst({**sup, "PADP": "rxp", "PADN": "rxn"}, "Xtapr"))
+        L += rx_line("txp", "txn", "rxp", "rxn", ui, T_SETTLE_S)
+    elif rx_line is None:
         L += [channel("p", "txp", "rxp"), channel("n", "txn", "rxn")]
     else:
         L += [channel("p", "txp", "rxp_pad"), channel("n", "txn", "rxn_pad")]
@@ -204,13 +214,13 @@ def sample_errors(t, y, bits, ui, vth) -> tuple[int, float]:
     return best
 
 
-def run_loop(ex, bits, rate_gbps, corner, run_dir, cut_leg=False, rx_line=None) -> dict:
+def run_loop(ex, bits, rate_gbps, corner, run_dir, cut_leg=False, rx_line=None, board=True) -> dict:
     """One loop run; the eye is taken at the receiver's inputs (with rx_line: the far end of
     the on-chip pair)."""
     import numpy as np
     lvds = _lvds()
     run_dir = Path(run_dir)
-    run_many([(loop_deck(ex, bits, rate_gbps, corner, cut_leg, rx_line), run_dir, "loop")], 1)
+    run_many([(loop_deck(ex, bits, rate_gbps, corner, cut_leg, rx_line, board), run_dir, "loop")], 1)
     t, a, rxp, rxn, y = lvds.read_wrdata(run_dir / "loop.txt")
     ui = 1e-9 / rate_gbps
     errors, latency = sample_errors(t, y, bits, ui, VDD_V / 2)
@@ -247,7 +257,7 @@ def steady_swing(t, v, bits, ui, latency_ui) -> float:
     return float(np.median(np.abs(np.interp(ts, t, v))))
 
 
-def sweep(ex, corner, out_dir, rates=RATES_GBPS, prbs15: bool = True) -> dict:
+def sweep(ex, corner, out_dir, rates=RATES_GBPS, prbs15: bool = True, rx_line=None, board=True) -> dict:
     """Highest swept rate with zero errors for PRBS-7 (one period, 127 bits) and >= 1000 bits
     of PRBS-15. PRBS-7 runs up the rates until the first error; PRBS-15 runs at the highest
     clean rate and steps down until it is clean too (prbs15=False: PRBS-7 only). A clean top
@@ -257,7 +267,7 @@ def sweep(ex, corner, out_dir, rates=RATES_GBPS, prbs15: bool = True) -> dict:
     rows = []
     clean7 = []
     for r in rates:
-        x = run_loop(ex, p7, r, corner, Path(out_dir) / f"{corner}_prbs7_{r:g}")
+        x = run_loop(ex, p7, r, corner, Path(out_dir) / f"{corner}_prbs7_{r:g}", rx_line=rx_line, board=board)
         rows.append({"seq": "prbs7", **x})
         if x["errors"]:
             break
@@ -266,7 +276,7 @@ def sweep(ex, corner, out_dir, rates=RATES_GBPS, prbs15: bool = True) -> dict:
     if not prbs15:
         best = next((x for x in reversed(rows) if x["errors"] == 0), None)
     for r in (reversed(clean7) if prbs15 else ()):
-        x = run_loop(ex, p15, r, corner, Path(out_dir) / f"{corner}_prbs15_{r:g}")
+        x = run_loop(ex, p15, r, corner, Path(out_dir) / f"{corner}_prbs15_{r:g}", rx_line=rx_line, board=board)
         rows.append({"seq": "prbs15", **x})
         if x["errors"] == 0:
             best = x
@@ -299,27 +309,57 @@ def extract(out_dir: Path, pex: dict | None = None) -> dict:
     return out
 
 
-def measure(out_dir, pex: dict | None = None, rates: dict | None = None, prbs15: bool = False) -> dict:
-    """The loop's figures {'loop_max_rate_gbps': {corner: value}}, every run's row, and the
-    catch check's pair (first corner, PRBS-7, its rate): the good run and the cut-leg copy.
+def on_chip_pair(out_dir: Path) -> dict:
+    """The demonstrator's routed pair as the loop models it: the routing rule's chosen point
+    (tests/cases/shield_study.toml [point]: layer, width, shield tied at the near end, its
+    length, its P/G noise on the shield) with the study's Magic line model of that geometry
+    (linkpad.sim.shield).  The length is the point's, at least the routed one (the chip's
+    pair_length_um is checked against it)."""
+    from linkpad.sim import shield
+    s = shield.load_study()
+    p, pt = s["study"], s["point"]
+    m = shield.line_models(pt["layer"], pt["width"], p["fit_lengths"], Path(out_dir) / "lines")["shield"]
+    lines = shield.pair_insert(m, pt["length"], p, pt["noise"], s["eye"]["aggressor_phase_ui"])
+    bad = shield.insert_problems(lines("pp", "pn", "fp", "fn", 1e-9, 0.0), ("pp", "pn"), ("fp", "fn"), p["nseg"])
+    if bad:
+        raise RuntimeError(f"on-chip loop: the pair is miswired: {bad}")
+    return {"rx_line": lines, "length_um": pt["length"], "layer": pt["layer"], "width_um": pt["width"],
+            "noise": pt["noise"]}
+
+
+def measure(out_dir, pex: dict | None = None, rates: dict | None = None, prbs15: bool = False,
+            loops: tuple = ("chip", "board")) -> dict:
+    """The loops' figures {'loop_max_rate_gbps': {corner: value}} (the chip's loop, ON CHIP:
+    driver -> tap -> routed pair -> tap -> termination -> receiver; on_chip_pair) and
+    {'board_loop_max_rate_gbps': ...} (the same cells over package, bond wires and 10 cm of
+    board line), every run's row, and the catch check's pair (the chip loop's first corner,
+    PRBS-7, its rate): the good run and the cut-leg copy.
 
     rates = {corner: (rate, ...)}: the window swept per corner (default RATES_GBPS at tt and
     ss). CI passes one rate per corner, the target's: one extracted 127-bit PRBS-7 loop run
     takes ~4 min on one core, a 1000-bit PRBS-15 run ~30 min, so CI runs PRBS-7 only
     (prbs15=False) and the figure then says so in the rows ('seq'). A clean top rate is
     reported '> top', a failing bottom rate '< bottom' (bounds, never a made-up rate).
-    The corners run side by side, one ngspice job each."""
+    The runs go side by side, one ngspice job each."""
     from concurrent.futures import ThreadPoolExecutor
     rates = rates or {"tt": RATES_GBPS, "ss": RATES_GBPS}
     corners = list(rates)
     ex = extract(Path(out_dir) / "pex", pex)
-    with ThreadPoolExecutor(len(corners)) as pool:
-        sw = dict(zip(corners, pool.map(lambda c: sweep(ex, c, Path(out_dir), tuple(rates[c]), prbs15), corners)))
-    c0 = corners[0]
-    good = next(r for r in sw[c0]["rows"] if r["seq"] == "prbs7")
-    cut = run_loop(ex, _lvds().prbs7(127), good["rate_gbps"], c0, Path(out_dir) / "cut", cut_leg=True)
-    return {"figures": {"loop_max_rate_gbps": {c: sw[c]["max_rate_gbps"] for c in corners}},
-            "sweeps": sw, "good": good, "cut": cut}
+    pair = on_chip_pair(Path(out_dir))
+    kw = {"chip": {"rx_line": pair["rx_line"], "board": False}, "board": {}}
+    fig = {"chip": "loop_max_rate_gbps", "board": "board_loop_max_rate_gbps"}
+    jobs = [(k, c) for k in loops for c in corners]
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        done = list(pool.map(lambda j: sweep(ex, j[1], Path(out_dir) / j[0], tuple(rates[j[1]]), prbs15, **kw[j[0]]), jobs))
+    sw = {k: {} for k in loops}
+    for (k, c), r in zip(jobs, done):
+        sw[k][c] = r
+    k0, c0 = loops[0], corners[0]
+    good = next(r for r in sw[k0][c0]["rows"] if r["seq"] == "prbs7")
+    cut = run_loop(ex, _lvds().prbs7(127), good["rate_gbps"], c0, Path(out_dir) / "cut", cut_leg=True, **kw[k0])
+    return {"figures": {fig[k]: {c: sw[k][c]["max_rate_gbps"] for c in corners} for k in loops},
+            "sweeps": sw, "good": good, "cut": cut, "loop": k0,
+            "pair": {k: v for k, v in pair.items() if k != "rx_line"}}
 
 
 # TIA-644 driver output |VOD| 247..454 mV into 100 ohm: at the receiver's pads the steady

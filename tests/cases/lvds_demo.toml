@@ -24,6 +24,20 @@ sta_hold_slack_ns = {min = 0, unit = "ns", at = ["tt", "ss"]}
 # the bit rate the routed core closes at (1 / (period - worst setup slack)): the chip's loop
 # runs at the core clock, so this is the rate the demonstrator can show
 sta_rate_gbps = [{min = 2.0, unit = "Gb/s", at = ["tt"]}, {min = 1.5, unit = "Gb/s", at = ["ss"]}]
-# extracted loop (driver -> package -> 10 cm line -> termination -> receiver): highest swept
-# rate with zero errors for PRBS-7 and PRBS-15
+# the chip's extracted loop, on chip (issue 14: driver -> tap -> routed pair -> tap ->
+# termination -> receiver): highest swept rate with zero errors (linkpad/sim/demo.py)
 loop_max_rate_gbps = [{min = 2.0, unit = "Gb/s", at = ["tt"]}, {min = 1.5, unit = "Gb/s", at = ["ss"]}]
+# the same cells over a board (driver -> package -> 10 cm line -> package -> termination ->
+# receiver): what a link between two chips asks of them
+board_loop_max_rate_gbps = [{min = 2.0, unit = "Gb/s", at = ["tt"]}, {min = 1.5, unit = "Gb/s", at = ["ss"]}]
+# the on-chip pair read back from the final database against the routing rule
+# (docs/routing_rule.md; linkpad/verify/pair_rule.py): pair boxes off the rule's layer or
+# width (and vias or router wiring on the pair's nets); pair length without its partner and
+# the shield each at the rule's space; shield lines tied at the driver-end tap (both) and at
+# the receiver-end tap (none: the rule ties the shield at the near end only)
+pair_offrule_boxes = {max = 0, unit = "boxes", at = ["chip"]}
+pair_offrule_um = {max = 0, unit = "um", at = ["chip"]}
+shield_near_ties = {min = 2, unit = "ties", at = ["chip"]}
+shield_far_ties = {max = 0, unit = "ties", at = ["chip"]}
+# the routed length inside the range the rule was measured over (shield_study.toml lengths)
+pair_length_um = {min = 100, max = 2000, unit = "um", at = ["chip"]}
