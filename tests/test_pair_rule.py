@@ -5,7 +5,8 @@ back and measures it against the rule.
 Each case builds a small OpenROAD database (the platform's tech LEF, our tap's LEF, two taps
 on one SOUTH-row line), runs lp_route_pair as the demonstrator's flow does, dumps the result
 with lp_dump_pair and measures it.  The good route meets the rule; each damaged copy (no
-shield, the shield tied at both ends, a narrow pair, router wiring on the pair) fails the
+shield, the shield tied at both ends, a grid strap across the run, a narrow pair, router
+wiring on the pair) fails the
 same measurement; a receiver-end tap that is not mirrored is refused (P would land on N).
 """
 import subprocess
@@ -41,8 +42,14 @@ foreach {{pin net sig}} {{PADP din_p SIGNAL PADN din_n SIGNAL vss VSS GROUND}} {
   foreach i [list [$block findInst u_near] [$block findInst u_far]] {{ odb::dbITerm_connect [$i findITerm $pin] $n }}
 }}
 source {rule}
-lp_route_pair u_near u_far {width} {space} {clear} {layer} "{damage}"
-lp_dump_pair u_near u_far VSS {layer} {halo} {out}
+lp_route_pair u_near u_far {width} {space} {clear} {layer} "{route_damage}"
+if {{"{damage}" eq "strap"}} {{
+  # a grid strap of the ground net across the run, as pdngen's connect_to_pads drew one when
+  # the pair was drawn after it (the first demonstrator run)
+  set g [[ord::get_db_block] findNet VSS]
+  odb::dbSBox_create [odb::dbSWire_create $g ROUTED] [[$db getTech] findLayer {layer}] 150000 150000 153300 400000 STRIPE
+}}
+lp_dump_pair u_near u_far {layer} {halo} {out}
 """
 
 
@@ -61,6 +68,7 @@ def route(tmp: Path, damage: str = "", far_o: str = "MY") -> subprocess.Complete
                                   far_x=round((FAR_X_UM + (w if far_o in ("MY", "R180") else 0)) * 1000),
                                   far_o=far_o, rule=RULE_TCL, width=r["width"], space=r["space"],
                                   clear=r["clear"], layer=r["layer"], damage=damage,
+                                  route_damage="" if damage == "strap" else damage,
                                   halo=10 * r["width"], out=tmp / "dump.txt"))
     return subprocess.run(["openroad", "-no_init", "-exit", str(tcl)], capture_output=True, text=True,
                           env=flow_env(), cwd=tmp)
@@ -84,6 +92,10 @@ def by_rule(f: dict) -> list[str]:
         bad.append(f"shield tied {f['shield_near_ties']} times at the driver end")
     if f["shield_far_ties"]:
         bad.append(f"shield tied {f['shield_far_ties']} times at the receiver end")
+    if f["pair_shorts"]:
+        bad.append(f"{f['pair_shorts']} shorts to other nets")
+    if f["shield_extra_ties"]:
+        bad.append(f"shield tied {f['shield_extra_ties']} more times by other wires of its net")
     return bad
 
 
@@ -113,6 +125,7 @@ def test_rule_route_meets_the_rule(tmp):
 @pytest.mark.parametrize("damage,expect", [
     ("noshield", "um without partner and shield"),
     ("farTie", "tied 2 times at the receiver end"),
+    ("strap", "2 shorts to other nets"),
 ])
 def test_damaged_routes_fail_the_check(tmp, damage, expect):
     f = measured(tmp, damage)

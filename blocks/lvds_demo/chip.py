@@ -6,8 +6,8 @@ Ring (every ring cell a linkpad cell, or a kit corner/filler as itself):
   driver's pads and crosses to the loop receiver's pads ON CHIP (issue 14): each end's
   linkpad_lvds_tap takes the pad pair from the ring's pair port to TopMetal2 at the core
   edge, and the pair between the two taps is routed by the measured rule
-  (routing_rule.tcl, docs/routing_rule.md), terminated at the receiver.  Both pads keep
-  their bond pads (the link can be probed or driven from outside).  The checker's status
+  (routing_rule.tcl, docs/routing_rule.md), terminated at the receiver.  The receiver's
+  pads keep their bond pads (probe points on the link); the driver's have none (UNBONDED).  The checker's status
   frame leaves through a second driver, off chip.
 
 STAND-INS: a cell of the plan that has no cells/<cell>/<cell>.lef yet is replaced, for
@@ -92,9 +92,14 @@ INSTANCES = [
 # receiver's tap, termination and pads (chip.LOOP names it by the receiver's side, din_*).
 LOOP = {"dout_p": "din_p", "dout_n": "din_n"}
 INSTANCES = [(i, c, {p: LOOP.get(n, n) for p, n in conn.items()}) for i, c, conn in INSTANCES]
-# The routed pair (routing_rule.tcl's lp_route_pair): driver-end tap (the shield's tie),
-# receiver-end tap, nets P and N, the shield's net.
-PAIR_ROUTE = {"near": "u_tap_dt", "far": "u_tap_dr", "p": "din_p", "n": "din_n", "shield": "VSS"}
+# Ring instances without bond pads: the on-chip loop's driver.  Its pads' nets are the
+# receiver's (LOOP), whose bond pads are the loop's probe points; a second pair of bond pads
+# on the same nets would be a second pin on each net's terminal, which OpenROAD's detailed
+# router refuses (DRT-0302).
+UNBONDED = ("u_tx_data",)
+# The routed pair (routing_rule.tcl's lp_route_pair): the driver-end tap (the shield's tie)
+# and the receiver-end tap; the nets are the taps' (P, N and the shield's ground, VSS).
+PAIR_ROUTE = {"near": "u_tap_dt", "far": "u_tap_dr"}
 # (mover, anchor, mirrored): each mover is placed after place_pads against its anchor's left
 # edge (cell frame), where the pair ports meet (draw/ring.pair_port), in this order (a chain:
 # term -> tap -> receiver); on the NORTH (MX) and SOUTH (R0) rows that edge faces west, as
@@ -112,8 +117,10 @@ SIDES = {
     "SOUTH": ["u_tap_dt", "u_tx_data", "u_term_data", "u_tap_dr", "u_rx_data", "u_bias_b"],
     "WEST": ["u_tx_stat", "u_pad_vss", "u_pad_iovss"],
 }
+# Top-level ports: the pad nets that leave the chip.  The on-chip loop's nets (LOOP) are
+# internal: the receiver's bond pads on them are probe points, not ports.
 PORTS = list(dict.fromkeys(n for _, c, conn in INSTANCES if CELLS[c]["pads"]
-                          for p, n in conn.items() if p in CELLS[c]["pads"]))
+                           for p, n in conn.items() if p in CELLS[c]["pads"] and n not in LOOP.values()))
 
 
 def real(cell: str) -> bool:

@@ -1,6 +1,6 @@
 # The routing rule for the pad-to-pad LVDS pair (issue 14, docs/routing_rule.md), in
-# OpenROAD's terms.  The demonstrator sources this file after PDN generation (POST_PDN_TCL,
-# written by blocks/lvds_demo/demo.py) and calls lp_route_pair between its two
+# OpenROAD's terms.  The demonstrator sources this file before PDN generation (PRE_PDN_TCL,
+# written by blocks/lvds_demo/demo.py; the grid then keeps off the pair) and calls lp_route_pair between its two
 # linkpad_lvds_tap cells; blocks/lvds_demo/demo.py's `pair` step checks the result in the
 # final database (linkpad/verify/pair_rule.py).
 #
@@ -108,7 +108,13 @@ proc lp_route_pair {near far width space clear {layer TopMetal2} {damage ""}} {
     if {!$supply} { lappend pair_nets $net }
     set yin [expr {$Y + $dir * ($c + $k * ($w + $s))}]
     set yout [expr {$yin + $dir * $w}]
-    set sw [odb::dbSWire_create $net ROUTED]
+    if {$supply} {
+      # a shield line: the special wire says which pair line it shields (DEF's + SHIELD)
+      set kk [expr {$k == 0 ? 1 : $k - 1}]
+      set sw [odb::dbSWire_create $net ROUTED [lindex $nearpin($kk) 4]]
+    } else {
+      set sw [odb::dbSWire_create $net ROUTED]
+    }
     set boxes {}
     lappend boxes [list [lindex $a 0] $Y [lindex $a 1] $yout]
     set xa [expr {min([lindex $a 0], [lindex $b 0])}]
@@ -127,10 +133,11 @@ proc lp_route_pair {near far width space clear {layer TopMetal2} {damage ""}} {
 }
 
 # The routed pair as the check reads it (linkpad/verify/pair_rule.py): every special-wire box
-# of the pair's nets on any layer, every box of the shield net on `layer` within `halo` um of
-# them, and the core-edge pins of both taps.  Lines: PIN <end> <net> <sigtype> x0 x1 y dir,
-# BOX <net> <layer> x0 y0 x1 y1 (dbu), DBU <n>.
-proc lp_dump_pair {near far shield layer halo out} {
+# of the pair's nets on any layer, every special-wire box of any other net on `layer` within
+# `halo` um of them (the shield's lines among them, marked with the net they shield), and the
+# core-edge pins of both taps.  Lines: DBU <n>; PIN <end> <net> <sigtype> x0 x1 y dir;
+# BOX <net> <layer|VIA> x0 y0 x1 y1 <shielded net|-> (dbu); ROUTED <net> (router wiring).
+proc lp_dump_pair {near far layer halo out} {
   set block [ord::get_db_block]
   set dbu [$block getDbUnitsPerMicron]
   set fh [open $out w]
@@ -145,15 +152,15 @@ proc lp_dump_pair {near far shield layer halo out} {
       if {$sig ne "GROUND" && $sig ne "POWER"} { lappend nets $net }
     }
   }
-  set lo {}
-  foreach net [lsort -unique $nets] {
+  set nets [lsort -unique $nets]
+  set lo ""
+  foreach net $nets {
     foreach sw [$net getSWires] {
       foreach b [$sw getWires] {
         if {[$b isVia]} {
-          puts $fh "BOX [$net getName] VIA [$b xMin] [$b yMin] [$b xMax] [$b yMax]"
+          puts $fh "BOX [$net getName] VIA [$b xMin] [$b yMin] [$b xMax] [$b yMax] -"
           continue
         }
-        puts $fh "BOX [$net getName] [[$b getTechLayer] getName] [$b xMin] [$b yMin] [$b xMax] [$b yMax]"
         if {$lo eq ""} { set lo [list [$b xMin] [$b yMin] [$b xMax] [$b yMax]] }
         set lo [list [expr {min([lindex $lo 0], [$b xMin])}] [expr {min([lindex $lo 1], [$b yMin])}] \
                      [expr {max([lindex $lo 2], [$b xMax])}] [expr {max([lindex $lo 3], [$b yMax])}]]
@@ -162,15 +169,18 @@ proc lp_dump_pair {near far shield layer halo out} {
     # routed (non-special) wiring of the pair's nets, had a router drawn any
     if {[$net getWire] ne "NULL"} { puts $fh "ROUTED [$net getName]" }
   }
-  set sn [$block findNet $shield]
-  if {$sn ne "NULL" && $lo ne ""} {
-    set h [expr {round($halo * $dbu)}]
-    lassign $lo X0 Y0 X1 Y1
-    foreach sw [$sn getSWires] {
+  if {$lo eq ""} { close $fh; return }
+  set h [expr {round($halo * $dbu)}]
+  lassign $lo X0 Y0 X1 Y1
+  foreach net [$block getNets] {
+    foreach sw [$net getSWires] {
+      set sh [$sw getShield]
+      set shn [expr {$sh eq "NULL" ? "-" : [$sh getName]}]
       foreach b [$sw getWires] {
-        if {[$b isVia] || [[$b getTechLayer] getName] ne $layer} continue
+        if {[$b isVia]} continue
+        if {[[$b getTechLayer] getName] ne $layer && [lsearch -exact $nets $net] < 0} continue
         if {[$b xMax] < $X0 - $h || [$b xMin] > $X1 + $h || [$b yMax] < $Y0 - $h || [$b yMin] > $Y1 + $h} continue
-        puts $fh "BOX [$sn getName] $layer [$b xMin] [$b yMin] [$b xMax] [$b yMax]"
+        puts $fh "BOX [$net getName] [[$b getTechLayer] getName] [$b xMin] [$b yMin] [$b xMax] [$b yMax] $shn"
       }
     }
   }

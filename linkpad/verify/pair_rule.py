@@ -9,11 +9,18 @@ pair was drawn:
                       pair nets that also carry router wiring (each counts one)
   pair_offrule_um     length of the pair (both nets, sampled along each box's centre line every
                       SAMPLE_UM) that does not have its partner at the rule's space on one side
-                      and the shield at the rule's space on the other; the ends of each box,
-                      width + space long, are corners and are not sampled
+                      and a shield line at the rule's space on the other, with nothing nearer;
+                      the ends of each box, width + space long, are corners and are not sampled
+  pair_shorts         (pair box, box of another net) pairs that overlap or touch: any special
+                      wiring on the layer near the pair counts, the power grid's included
   shield_near_ties    shield pins of the driver-end tap that a shield line lands on
   shield_far_ties     shield pins of the receiver-end tap that a shield line lands on (the rule
                       ties the shield at the near end only)
+  shield_extra_ties   other wires of the shield's net (the power grid's) touching a shield line:
+                      ties the rule does not have
+
+Shield lines are the shield net's special wires that name a pair net as the net they shield
+(DEF's `+ SHIELD`, odb's dbSWire shield); other wires of that net are the grid's.
   pair_length_um      the longer line's length from tap to tap (its centre line)
 
 figures(...) returns {figure: value}; the demonstrator compares them with
@@ -28,7 +35,7 @@ SAMPLE_UM = 0.5      # sampling step along a box's centre line (coarser than no 
 SUPPLY = ("GROUND", "POWER")
 
 
-@dataclass
+@dataclass(eq=False)
 class Rect:
     net: str
     layer: str
@@ -36,6 +43,10 @@ class Rect:
     y0: int
     x1: int
     y1: int
+    shields: str = "-"
+
+    def touches(self, o: "Rect") -> bool:
+        return min(self.x1, o.x1) >= max(self.x0, o.x0) and min(self.y1, o.y1) >= max(self.y0, o.y0)
 
     @property
     def horizontal(self) -> bool:
@@ -73,7 +84,7 @@ def read_dump(path) -> dict:
         elif f[0] == "PIN":
             out["pins"].append(Pin(f[1], f[2], f[3], int(f[4]), int(f[5]), int(f[6]), int(f[7])))
         elif f[0] == "BOX":
-            out["boxes"].append(Rect(f[1], f[2], *map(int, f[3:7])))
+            out["boxes"].append(Rect(f[1], f[2], *map(int, f[3:7]), *(f[7:8] or ["-"])))
         elif f[0] == "ROUTED":
             out["routed"].append(f[1])
         else:
@@ -115,11 +126,14 @@ def figures(dump: dict, layer: str, width_um: float, space_um: float) -> dict:
     if len(pair_nets) != 2:
         raise ValueError(f"the taps' core pins carry {len(pair_nets)} signal nets ({pair_nets}), not a pair")
     pair = [b for b in dump["boxes"] if b.net in pair_nets]
-    shield = [b for b in dump["boxes"] if b.net in shield_nets and b.layer == layer]
+    shield = [b for b in dump["boxes"] if b.net in shield_nets and b.layer == layer and b.shields in pair_nets]
+    other = [b for b in dump["boxes"] if b.net not in pair_nets and b.layer == layer and b not in shield]
     off = [b for b in pair if b.layer != layer or b.width != w]
     offrule_boxes = len(off) + len(set(dump["routed"]) & set(pair_nets))
     on = [b for b in pair if b not in off]
-    everything = on + shield
+    shorts = sum(1 for a in on for b in on + shield + other if b.net != a.net and a.touches(b))
+    extra = sum(1 for b in other if b.net in shield_nets and any(b.touches(sl) for sl in shield))
+    everything = on + shield + other
     step = max(1, round(SAMPLE_UM * dbu))
     bad = 0
     for a in on:
@@ -144,6 +158,6 @@ def figures(dump: dict, layer: str, width_um: float, space_um: float) -> dict:
     for n in pair_nets:             # the longer line's centre line: its boxes less their joints
         bs = [b for b in on if b.net == n]
         length = max(length, sum(b.length for b in bs) - max(0, len(bs) - 1) * w)
-    return {"pair_offrule_boxes": offrule_boxes, "pair_offrule_um": round(bad / dbu, 1),
-            "shield_near_ties": ties["near"], "shield_far_ties": ties["far"],
+    return {"pair_offrule_boxes": offrule_boxes, "pair_offrule_um": round(bad / dbu, 1), "pair_shorts": shorts,
+            "shield_near_ties": ties["near"], "shield_far_ties": ties["far"], "shield_extra_ties": extra,
             "pair_length_um": round(length / dbu, 1)}

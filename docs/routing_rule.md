@@ -162,15 +162,38 @@ on TopMetal2 at 1 mm, then, the choice is set by the P/G noise expected at the s
 If that noise is small, the shield's lower crosstalk (K) is the better figure. If a noisy
 ground toggles at the link's rate, spacing costs the eye less.
 
-## OpenROAD form
+## OpenROAD form, and the demonstrator's pair
 
-`blocks/lvds_demo/routing_rule.tcl` holds the width and spacing part as non-default rules
-(`create_ndr`). OpenROAD's router has no shield insertion, so the shield has to be drawn as a
-pre-route: a ground special net beside the pair, tied at the driver end. The spacing-only
-alternative is `lvds_pair_spaced` in the same file. The demonstrator has no on-chip
-pad-to-pad pair to route with it: each termination abuts its receiver (the pad nets meet in
-the pair port), and driver and receiver meet only off chip, through the package. The rule
-is therefore not yet used by a routed block.
+`blocks/lvds_demo/routing_rule.tcl` holds the rule in OpenROAD's terms:
+
+- `lp_route_pair near far width space clear layer`: the pair and its two shields drawn as
+  pre-routed special wiring between two `linkpad_lvds_tap` cells of one ring row. Each tap
+  brings its pad pair from the ring's pair port to TopMetal2 at the core edge, with a vss
+  shield pin on each side, already at the rule's width and space. Every core-edge pin of the
+  near tap goes to the far tap's pin of the same net as nested L's: a stub into the die, a
+  run along the row, and a stub back. The far tap is placed mirrored, so the pins arrive in
+  order (an unmirrored far tap is refused). The pair's nets become special, so the routers
+  leave them alone. The shield lines are ground wires marked as shielding their pair line
+  (DEF's `+ SHIELD`). They start on the near tap's vss pins, which are the tie, and stop one
+  space short of the far tap's pins.
+- `lp_dump_pair`: the routed pair, the special wiring near it and the taps' pins, read back
+  from a database for `linkpad/verify/pair_rule.py`. That module measures, independently of
+  the drawing: boxes off the layer or width, length without partner and shield at the rule's
+  space, shorts to other nets, and shield ties at each end and elsewhere.
+- `lp_create_ndrs`: the width and spacing as non-default rules (`lvds_pair`, and
+  `lvds_pair_spaced` for the spacing-only alternative). They are for a flow that lets the
+  router draw a pair without a shield. OpenROAD's router inserts no shields.
+
+The demonstrator (blocks/lvds_demo) routes its loop's pair by the rule. The data driver's
+pads reach the data receiver's pads on chip: tap, pair, tap, termination, receiver, on the
+SOUTH side (276 um of pair). `lp_route_pair` runs before PDN generation. In the first run it
+ran after it, and the pair crossed a TopMetal2 strap that `connect_to_pads` had drawn from
+the core ring to a filler's vss bus. That shorted both lines to VSS: whole-chip LVS
+mismatch, and `pair_shorts` 2 in the check. Drawn first, the grid keeps off it.
+`tests/test_pair_rule.py` routes two taps in a small database and checks the result. It also
+runs damaged copies through the same check: no shield, a far-end tie, a grid strap across
+the run, a narrow pair, and router wiring on the pair. The demonstrator's `pair` step checks
+the chip's final database against `tests/cases/lvds_demo.toml`.
 
 ## Limits
 

@@ -1,9 +1,9 @@
-# lvds_demo: the LVDS demonstrator chip (issue 13)
+# lvds_demo: the LVDS demonstrator chip (issues 13, 14)
 
-A PRBS chip built by OpenROAD-flow-scripts' `ihp-sg13g2` platform whose ring holds only
-linkpad cells (and the kit's corners and IO fillers as themselves): the PRBS leaves through
-an LVDS driver, returns off chip (bond wire, package, board, line) into an LVDS receiver
-terminated on chip, and a checker proves the bits came back.
+A PRBS chip built by OpenROAD-flow-scripts' `ihp-sg13g2` platform. Its ring holds only
+linkpad cells. The PRBS drives an LVDS driver's pads, crosses on chip to an LVDS receiver's
+pads over a TopMetal2 pair routed by the measured rule (docs/routing_rule.md), is terminated
+at the receiver, and a checker proves the bits came back.
 
     make demo        # NUM_CORES defaults to 2; everything goes to build/lvds_demo/
 
@@ -12,8 +12,9 @@ terminated on chip, and a checker proves the bits came back.
 | ring cell | instances | role |
 |---|---|---|
 | `linkpad_lvds_rx` | `u_rx_clk`, `u_rx_rst`, `u_rx_mode`, `u_rx_data` | clock, reset, PRBS-15 select, loop input |
-| `linkpad_lvds_term` | `u_term_clk`, `u_term_data` | 100 ohm across the clock and loop receivers' pads: against each receiver's left edge, the pad nets joined by the pair port (no routed wire; moved there after `place_pads`, checked in `pairs`) |
-| `linkpad_lvds_tx` | `u_tx_data`, `u_tx_stat` | loop output (PRBS), status frame output |
+| `linkpad_lvds_term` | `u_term_clk`, `u_term_data` | 100 ohm across the clock and loop receivers' pads: `u_term_clk` against its receiver's left edge, `u_term_data` against the loop's receiver-end tap; the pad nets joined by the pair port (moved there after `place_pads`, checked in `pairs`) |
+| `linkpad_lvds_tap` | `u_tap_dt`, `u_tap_dr` | the loop's pair taken from the pair port to TopMetal2 at the core edge: `u_tap_dt` against the loop driver's left edge, `u_tap_dr` (mirrored) against the loop receiver's; the pair between them drawn by `routing_rule.tcl` (below) |
+| `linkpad_lvds_tx` | `u_tx_data`, `u_tx_stat` | loop driver (PRBS; no bond pads: its pad nets are the loop receiver's, whose bond pads are the probe points), status frame output |
 | `linkpad_lvds_bias` | `u_bias_a` (2 drivers, clock + loop receivers), `u_bias_b` (reset + mode receivers; driver outputs open) | IBIAS |
 | `linkpad_pad_vdd/_vss/_iovdd/_iovss` | one each | supplies (bond pad on the supply's own pin) |
 | `linkpad_corner` | four (`place_corners`) | the ring's corners, in place of the kit's sg13g2_Corner |
@@ -47,26 +48,40 @@ flip-flop, the register of seed 004):
    PADP/PADN swapped at the cell's pins reports `pol_err` (and never locks). The status
    frame is decoded from the status driver's pads and must agree.
 2. **flow**: ORFS with a run-time copy of the platform's `pad.tcl`: `place_pads` per side,
-   each termination moved against its receiver's left edge (`chip.PAIRS`, `pairs.tcl`), corners,
+   each termination and tap moved against its neighbour's left edge (`chip.PAIRS`, `pairs.tcl`:
+   term -> receiver; tap -> loop driver; tap (mirrored) -> loop receiver, term -> that tap), corners,
    `place_io_fill`, `connect_by_abutment` (+ the supply check), and one
    `place_bondpad` per pad slot of every ring cell (the bondpad lands on every pad-pitch slot
    that has a pin at the die edge; OpenROAD names it `IO_BOND_<inst>` and crashes on a second
    call for the same instance, so each is renamed `IO_BOND_<inst>_<pin>` before the next).
-   Core rows: a 220 um square in the middle.
+   Core rows: a 220 um square in the middle. Before PDN generation (`PRE_PDN_TCL`),
+   `routing_rule.tcl`'s `lp_route_pair` draws the loop's pair between the two taps by the
+   rule: TopMetal2, 3 um lines at 2 um, a vss shield line on each side, tied at the driver's
+   tap only. The pair's nets become special nets, which the routers leave alone. Hold repair
+   keeps 0.25 ns of margin (`HOLD_SLACK_MARGIN`), for the loop's two-cycle path (SDC below).
 3. **supply**: every linkpad supply pin joined by abutment before any global connect, and on
    its own ring net in the final database; each termination against its receiver (`pairs`).
-4. **lvs_cells**: each linkpad cell out of the merged GDS against its hand CDL, as a cell and
+4. **pair**: the pair read back from the final database (`lp_dump_pair`) and measured by
+   `linkpad/verify/pair_rule.py`: boxes off the rule's layer or width, length without the
+   partner and the shield at the rule's space, shorts to other nets, shield ties at each end
+   and elsewhere, the routed length.
+5. **lvs_cells**: each linkpad cell out of the merged GDS against its hand CDL, as a cell and
    clipped to its instance box in place (every instance).
-5. **lvs_chip**: the kit deck (`run_lvs.py --run_mode=deep`) on the whole chip. Netlist: the
+6. **lvs_chip**: the kit deck (`run_lvs.py --run_mode=deep`) on the whole chip. Netlist: the
    final database written by OpenROAD's `write_verilog -include_pwr_gnd` (the flow's own
    `6_final.v` drops physical-only cells, among them decaps and the ring fillers, which hold
    devices), each instance bound to the kit stdcell CDL or our hand CDLs; the kit's corners
    and IO fillers (substrate taps only) are flattened in an LVS copy of the GDS and their taps
    written inline from the kit's CDL (the deck cannot read the kit's `XR.. / ptap1` form).
-6. **sta**: OpenSTA on `6_final.v` + SPEF with the kit stdcell Liberty and our cells' Liberty
+7. **sta**: OpenSTA on `6_final.v` + SPEF with the kit stdcell Liberty and our cells' Liberty
    (tt: typ 1.2 V 25 C, ss: slow 1.08 V 125 C); the clock is the clock receiver's Y pin;
-   pad arcs time flop -> A -> PADP/N and PADP/N -> Y -> flop (SDC in the step).
-7. **drc**: the kit deck on the merged `6_final.gds`, `--no_density`, recommended rules on,
+   the loop is timed through both cells' pad arcs, flop -> A -> PADP/N -> (pair) -> PADP/N ->
+   Y -> flop, as a two-cycle path (`set_multicycle_path -setup 2`, hold at the first edge
+   after launch, `-hold 0`: the bits change every cycle); the status pads with output delay 0.
+   The closing rate is the lower of 1 / (period - slack) for the one-cycle paths and
+   1 / (period - slack / 2) for the loop. The loop also has a slowest rate, where its hold
+   at the first edge fails, which is not reported.
+8. **drc**: the kit deck on the merged `6_final.gds`, `--no_density`, recommended rules on,
    `--antenna`; every marker owned by the top-level instances it touches.
 
 Until a cell lands in this tree, a STAND-IN (LEF on the kit's site with the ring buses, pins,
