@@ -192,6 +192,18 @@ MACRO linkpad_lvds_tx
       LAYER Metal2 ;
         RECT 113.065 0.000 138.330 7.000 ;
     END
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 0.600 90.000 3.200 ;
+    END
+    PORT
+      LAYER Metal4 ;
+        RECT 0.000 0.600 90.000 3.200 ;
+    END
+    PORT
+      LAYER Metal5 ;
+        RECT 0.000 0.600 90.000 3.200 ;
+    END
   END PADN
   PIN PADP
     DIRECTION OUTPUT TRISTATE ;
@@ -219,6 +231,18 @@ MACRO linkpad_lvds_tx
     PORT
       LAYER Metal2 ;
         RECT 64.405 0.000 75.000 7.000 ;
+    END
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 3.800 13.200 6.400 ;
+    END
+    PORT
+      LAYER Metal4 ;
+        RECT 0.000 3.800 13.200 6.400 ;
+    END
+    PORT
+      LAYER Metal5 ;
+        RECT 0.000 3.800 13.200 6.400 ;
     END
   END PADP
   OBS

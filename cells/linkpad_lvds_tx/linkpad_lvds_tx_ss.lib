@@ -34,14 +34,14 @@ library (linkpad_lvds_tx_ss) {
     /* characterised on the Magic-extracted netlist (kit ESD models added); each pad loaded by its pin capacitance plus 100 ohm across PADP-PADN */
     area : 28800;
     pad_cell : true;
-    cell_leakage_power : 0.9875;
+    cell_leakage_power : 0.9817;
     pin (A) {
       direction : input;
       capacitance : 0.3337;
     }
     pin (EN) {
       direction : input;
-      capacitance : 0.1469;
+      capacitance : 0.1495;
     }
     pin (IBIAS) {
       direction : input;
@@ -60,32 +60,32 @@ library (linkpad_lvds_tx_ss) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "1.172, 1.304", \
-            "1.269, 1.395" \
+            "1.174, 1.306", \
+            "1.271, 1.398" \
           );
         }
         cell_fall (delay_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "1.133, 1.295", \
-            "1.228, 1.392" \
+            "1.135, 1.298", \
+            "1.23, 1.395" \
           );
         }
         rise_transition (delay_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "0.0806, 0.4152", \
-            "0.09003, 0.4283" \
+            "0.08249, 0.421", \
+            "0.09142, 0.4342" \
           );
         }
         fall_transition (delay_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "0.1002, 0.4138", \
-            "0.08349, 0.408" \
+            "0.1039, 0.4189", \
+            "0.08755, 0.4131" \
           );
         }
       }
@@ -97,32 +97,32 @@ library (linkpad_lvds_tx_ss) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "6.204, 7.663", \
-            "6.347, 7.807" \
+            "6.227, 7.672", \
+            "6.371, 7.815" \
           );
         }
         cell_fall (delay_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "6.111, 7.189", \
-            "6.264, 7.335" \
+            "6.137, 7.194", \
+            "6.295, 7.34" \
           );
         }
         rise_transition (delay_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "0.8028, 0.4189", \
-            "0.7999, 0.4185" \
+            "0.7944, 0.4173", \
+            "0.793, 0.4168" \
           );
         }
         fall_transition (delay_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "0.826, 1.038", \
-            "0.8348, 1.037" \
+            "0.8371, 1.04", \
+            "0.8512, 1.04" \
           );
         }
       }
@@ -134,32 +134,32 @@ library (linkpad_lvds_tx_ss) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "2.098, 2.028", \
-            "2.192, 2.132" \
+            "2.081, 2.029", \
+            "2.169, 2.133" \
           );
         }
         cell_fall (delay_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "2.052, 1.956", \
-            "2.16, 2.06" \
+            "2.052, 1.952", \
+            "2.157, 2.056" \
           );
         }
         rise_transition (delay_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "0.894, 0.9907", \
-            "0.9026, 0.9907" \
+            "0.9102, 0.9915", \
+            "0.9243, 0.9916" \
           );
         }
         fall_transition (delay_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "0.8866, 0.5982", \
-            "0.8842, 0.5976" \
+            "0.8857, 0.596", \
+            "0.8852, 0.5953" \
           );
         }
       }
@@ -177,32 +177,32 @@ library (linkpad_lvds_tx_ss) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "1.139, 1.26", \
-            "1.245, 1.364" \
+            "1.142, 1.263", \
+            "1.248, 1.366" \
           );
         }
         cell_fall (delay_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "1.126, 1.273", \
-            "1.206, 1.353" \
+            "1.128, 1.276", \
+            "1.208, 1.355" \
           );
         }
         rise_transition (delay_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "0.0628, 0.3003", \
-            "0.06721, 0.3041" \
+            "0.06568, 0.3058", \
+            "0.0699, 0.3097" \
           );
         }
         fall_transition (delay_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "0.06259, 0.3099", \
-            "0.06086, 0.303" \
+            "0.06631, 0.3148", \
+            "0.06334, 0.308" \
           );
         }
       }
@@ -214,32 +214,32 @@ library (linkpad_lvds_tx_ss) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "6.151, 7.713", \
-            "6.308, 7.858" \
+            "6.182, 7.722", \
+            "6.344, 7.867" \
           );
         }
         cell_fall (delay_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "6.16, 7.156", \
-            "6.303, 7.301" \
+            "6.181, 7.161", \
+            "6.324, 7.306" \
           );
         }
         rise_transition (delay_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "0.7437, 0.4463", \
-            "0.7557, 0.4469" \
+            "0.7536, 0.4456", \
+            "0.7702, 0.4462" \
           );
         }
         fall_transition (delay_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "0.8871, 1.013", \
-            "0.8835, 1.013" \
+            "0.8824, 1.016", \
+            "0.8804, 1.015" \
           );
         }
       }
@@ -251,32 +251,32 @@ library (linkpad_lvds_tx_ss) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "2.007, 2.019", \
-            "2.115, 2.123" \
+            "2.008, 2.021", \
+            "2.114, 2.125" \
           );
         }
         cell_fall (delay_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "2.153, 1.97", \
-            "2.241, 2.073" \
+            "2.132, 1.967", \
+            "2.214, 2.07" \
           );
         }
         rise_transition (delay_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "0.9346, 0.973", \
-            "0.9319, 0.9729" \
+            "0.9356, 0.9741", \
+            "0.9344, 0.9739" \
           );
         }
         fall_transition (delay_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "0.8342, 0.6234", \
-            "0.8494, 0.6245" \
+            "0.8544, 0.6221", \
+            "0.8766, 0.6232" \
           );
         }
       }

@@ -34,7 +34,7 @@ library (linkpad_lvds_tx_tt) {
     /* characterised on the Magic-extracted netlist (kit ESD models added); each pad loaded by its pin capacitance plus 100 ohm across PADP-PADN */
     area : 28800;
     pad_cell : true;
-    cell_leakage_power : 5.173;
+    cell_leakage_power : 5.166;
     pin (A) {
       direction : input;
       capacitance : 0.3539;
@@ -60,32 +60,32 @@ library (linkpad_lvds_tx_tt) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "0.991, 1.138", \
-            "1.072, 1.219" \
+            "0.9941, 1.141", \
+            "1.075, 1.221" \
           );
         }
         cell_fall (delay_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "1.044, 1.17", \
-            "1.112, 1.251" \
+            "1.045, 1.173", \
+            "1.114, 1.253" \
           );
         }
         rise_transition (delay_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "0.05887, 0.3725", \
-            "0.05907, 0.3787" \
+            "0.06023, 0.3782", \
+            "0.06033, 0.3844" \
           );
         }
         fall_transition (delay_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "0.6898, 0.4477", \
-            "0.5937, 0.4398" \
+            "0.6567, 0.4526", \
+            "0.5326, 0.4448" \
           );
         }
       }
@@ -97,32 +97,32 @@ library (linkpad_lvds_tx_tt) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "5.713, 7.082", \
-            "5.852, 7.223" \
+            "5.734, 7.09", \
+            "5.872, 7.23" \
           );
         }
         cell_fall (delay_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "5.676, 6.701", \
-            "5.801, 6.843" \
+            "5.687, 6.706", \
+            "5.814, 6.848" \
           );
         }
         rise_transition (delay_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "0.7651, 0.3582", \
-            "0.7623, 0.3579" \
+            "0.751, 0.3563", \
+            "0.7483, 0.356" \
           );
         }
         fall_transition (delay_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "0.8151, 0.9599", \
-            "0.7973, 0.9596" \
+            "0.7983, 0.9624", \
+            "0.7832, 0.9621" \
           );
         }
       }
@@ -134,32 +134,32 @@ library (linkpad_lvds_tx_tt) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "1.713, 1.719", \
-            "1.831, 1.816" \
+            "1.725, 1.72", \
+            "1.839, 1.817" \
           );
         }
         cell_fall (delay_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "1.708, 1.614", \
-            "1.809, 1.712" \
+            "1.712, 1.61", \
+            "1.813, 1.707" \
           );
         }
         rise_transition (delay_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "0.8802, 0.9346", \
-            "0.8654, 0.9345" \
+            "0.8711, 0.9355", \
+            "0.8586, 0.9355" \
           );
         }
         fall_transition (delay_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "0.849, 0.5314", \
-            "0.8459, 0.5308" \
+            "0.8417, 0.5288", \
+            "0.8387, 0.5281" \
           );
         }
       }
@@ -177,32 +177,32 @@ library (linkpad_lvds_tx_tt) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "0.9657, 1.096", \
-            "1.056, 1.184" \
+            "0.968, 1.098", \
+            "1.058, 1.187" \
           );
         }
         cell_fall (delay_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "1.033, 1.156", \
-            "1.098, 1.229" \
+            "1.034, 1.158", \
+            "1.099, 1.232" \
           );
         }
         rise_transition (delay_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "0.04813, 0.2818", \
-            "0.04875, 0.286" \
+            "0.05015, 0.287", \
+            "0.05104, 0.2913" \
           );
         }
         fall_transition (delay_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "0.4807, 0.336", \
-            "0.2724, 0.332" \
+            "0.3679, 0.3411", \
+            "0.2107, 0.3372" \
           );
         }
       }
@@ -214,32 +214,32 @@ library (linkpad_lvds_tx_tt) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "5.703, 7.13", \
-            "5.825, 7.271" \
+            "5.715, 7.138", \
+            "5.841, 7.278" \
           );
         }
         cell_fall (delay_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "5.68, 6.668", \
-            "5.82, 6.809" \
+            "5.7, 6.674", \
+            "5.839, 6.815" \
           );
         }
         rise_transition (delay_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "0.7337, 0.3811", \
-            "0.717, 0.3813" \
+            "0.7137, 0.3801", \
+            "0.7004, 0.3803" \
           );
         }
         fall_transition (delay_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "0.8413, 0.9372", \
-            "0.8387, 0.9367" \
+            "0.8314, 0.9398", \
+            "0.8288, 0.9394" \
           );
         }
       }
@@ -251,32 +251,32 @@ library (linkpad_lvds_tx_tt) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "1.67, 1.71", \
-            "1.77, 1.808" \
+            "1.673, 1.712", \
+            "1.773, 1.809" \
           );
         }
         cell_fall (delay_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "1.763, 1.63", \
-            "1.884, 1.727" \
+            "1.777, 1.626", \
+            "1.893, 1.724" \
           );
         }
         rise_transition (delay_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "0.8939, 0.9183", \
-            "0.8917, 0.9182" \
+            "0.8897, 0.9194", \
+            "0.8876, 0.9193" \
           );
         }
         fall_transition (delay_2x2) {
           index_1 ("0.05, 0.3");
           index_2 ("0.5, 5");
           values ( \
-            "0.8222, 0.5536", \
-            "0.8038, 0.5538" \
+            "0.8094, 0.552", \
+            "0.7946, 0.5522" \
           );
         }
       }

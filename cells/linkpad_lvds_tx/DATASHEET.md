@@ -48,34 +48,34 @@ Corners: tt = mos_tt / res_typ / cap_typ; ss = mos_ss / res_wcs / cap_wcs; ff = 
 | vos_hi | ff@-40 | 1.24e+03 mV | >= 1.12e+03 mV <= 1.38e+03 mV | yes |
 | vos_hi | ff | 1.26e+03 mV | >= 1.12e+03 mV <= 1.38e+03 mV | yes |
 | vos_hi | ff@125 | 1.31e+03 mV | >= 1.12e+03 mV <= 1.38e+03 mV | yes |
-| dvod | tt@-40 | 0.252 mV | <= 50 mV | yes |
-| dvod | tt | 0.375 mV | <= 50 mV | yes |
-| dvod | tt@125 | 0.791 mV | <= 50 mV | yes |
+| dvod | tt@-40 | 0.251 mV | <= 50 mV | yes |
+| dvod | tt | 0.376 mV | <= 50 mV | yes |
+| dvod | tt@125 | 0.798 mV | <= 50 mV | yes |
 | dvod | ss@-40 | 0.315 mV | <= 50 mV | yes |
-| dvod | ss | 0.52 mV | <= 50 mV | yes |
-| dvod | ss@125 | 1.15 mV | <= 50 mV | yes |
-| dvod | ff@-40 | 0.222 mV | <= 50 mV | yes |
-| dvod | ff | 0.301 mV | <= 50 mV | yes |
-| dvod | ff@125 | 0.579 mV | <= 50 mV | yes |
-| dvos | tt@-40 | 17.9 mV | <= 50 mV | yes |
-| dvos | tt | 18.2 mV | <= 50 mV | yes |
-| dvos | tt@125 | 19.1 mV | <= 50 mV | yes |
+| dvod | ss | 0.522 mV | <= 50 mV | yes |
+| dvod | ss@125 | 1.16 mV | <= 50 mV | yes |
+| dvod | ff@-40 | 0.221 mV | <= 50 mV | yes |
+| dvod | ff | 0.303 mV | <= 50 mV | yes |
+| dvod | ff@125 | 0.583 mV | <= 50 mV | yes |
+| dvos | tt@-40 | 18 mV | <= 50 mV | yes |
+| dvos | tt | 18.1 mV | <= 50 mV | yes |
+| dvos | tt@125 | 18.9 mV | <= 50 mV | yes |
 | dvos | ss@-40 | 18 mV | <= 50 mV | yes |
-| dvos | ss | 18.4 mV | <= 50 mV | yes |
-| dvos | ss@125 | 20 mV | <= 50 mV | yes |
+| dvos | ss | 18.3 mV | <= 50 mV | yes |
+| dvos | ss@125 | 19.8 mV | <= 50 mV | yes |
 | dvos | ff@-40 | 17.9 mV | <= 50 mV | yes |
 | dvos | ff | 18 mV | <= 50 mV | yes |
-| dvos | ff@125 | 18.5 mV | <= 50 mV | yes |
-| vos_pp | tt | 111 mV | <= 150 mV | yes |
+| dvos | ff@125 | 18.4 mV | <= 50 mV | yes |
+| vos_pp | tt | 110 mV | <= 150 mV | yes |
 | vos_pp | ss | 105 mV | <= 150 mV | yes |
-| eye_h | tt | 630 mV | >= 100 mV | yes |
-| eye_h | ss | 657 mV | >= 100 mV | yes |
-| eye_w | tt | 0.87 UI | >= 0.5 UI | yes |
+| eye_h | tt | 631 mV | >= 100 mV | yes |
+| eye_h | ss | 656 mV | >= 100 mV | yes |
+| eye_w | tt | 0.88 UI | >= 0.5 UI | yes |
 | eye_w | ss | 0.93 UI | >= 0.5 UI | yes |
 | isc | tt | 3.35 mA | <= 24 mA | yes |
 | isc | ss | 3.32 mA | <= 24 mA | yes |
 | i_off | tt | 1.57e-06 mA | <= 0.001 mA | yes |
-| i_off | ss | 2.99e-07 mA | <= 0.001 mA | yes |
+| i_off | ss | 2.97e-07 mA | <= 0.001 mA | yes |
 | power_1g | tt | 24.1 mW | <= 30 mW | yes |
 | power_1g | ss | 23.2 mW | <= 30 mW | yes |
 | logic_mismatches | tt | 0 samples | <= 0 samples | yes |
@@ -84,17 +84,17 @@ Corners: tt = mos_tt / res_typ / cap_typ; ss = mos_ss / res_wcs / cap_wcs; ff = 
 | other | tt | ss |
 |---|---|---|
 | highest PRBS-7 rate of the scan with an open eye (>= 100 mV, >= 0.5 UI) | 2 Gb/s | 1.5 Gb/s |
-| PRBS-7 1 Gb/s, tt: eye height / width / VOS p-p / power | 667 mV / 1.00 UI / 108 mV / 24.1 mW | |
-| PRBS-7 1.5 Gb/s, tt: eye height / width / VOS p-p / power | 667 mV / 0.97 UI / 129 mV / 27.0 mW | |
-| PRBS-7 2 Gb/s, tt: eye height / width / VOS p-p / power | 630 mV / 0.87 UI / 111 mV / 29.8 mW | |
-| PRBS-7 2.5 Gb/s, tt: eye height / width / VOS p-p / power | -687 mV / 0.00 UI / 207 mV / 27.7 mW | |
-| PRBS-7 1 Gb/s, ss: eye height / width / VOS p-p / power | 662 mV / 0.98 UI / 72 mV / 23.2 mW | |
-| PRBS-7 1.5 Gb/s, ss: eye height / width / VOS p-p / power | 657 mV / 0.93 UI / 105 mV / 25.8 mW | |
-| PRBS-7 2 Gb/s, ss: eye height / width / VOS p-p / power | -385 mV / 0.00 UI / 1006 mV / 25.2 mW | |
+| PRBS-7 1 Gb/s, tt: eye height / width / VOS p-p / power | 667 mV / 1.00 UI / 107 mV / 24.1 mW | |
+| PRBS-7 1.5 Gb/s, tt: eye height / width / VOS p-p / power | 667 mV / 0.97 UI / 126 mV / 27.0 mW | |
+| PRBS-7 2 Gb/s, tt: eye height / width / VOS p-p / power | 631 mV / 0.88 UI / 110 mV / 29.8 mW | |
+| PRBS-7 2.5 Gb/s, tt: eye height / width / VOS p-p / power | -686 mV / 0.00 UI / 207 mV / 27.7 mW | |
+| PRBS-7 1 Gb/s, ss: eye height / width / VOS p-p / power | 662 mV / 0.98 UI / 70 mV / 23.2 mW | |
+| PRBS-7 1.5 Gb/s, ss: eye height / width / VOS p-p / power | 656 mV / 0.93 UI / 105 mV / 25.8 mW | |
+| PRBS-7 2 Gb/s, ss: eye height / width / VOS p-p / power | -385 mV / 0.00 UI / 993 mV / 25.2 mW | |
 | supply power at rate_tt / rate_ss | 29.8 mW | 25.8 mW |
 | supply current, static (iovdd + vdd) | 5.52 mA | 5.35 mA |
 | PADP shorted to PADN | 3.38 mA | 3.35 mA |
-| PADP capacitance, EN low | 0.37 pF | 0.368 pF |
+| PADP capacitance, EN low | 0.413 pF | 0.412 pF |
 
 Area 28800 um^2 (160 x 180 um).  Tail currents: 3.5 mA top (MBP mirrors 4 x IBIAS into the diode MPB, MTPA/B 8.75 x that),
 bottom steered by the CMFB (0 .. 7 mA).  Liberty (tt, ss): cells/linkpad_lvds_tx/*.lib; the A -> PAD
