@@ -126,3 +126,16 @@ def test_block_audit_catches_an_unlisted_miss():
     rows = [r for r in targets.compare(BLOCK, figs) if r.figure == "drc_markers"]
     assert any("not in UNMET.md" in p for p in targets.audit(rows, {}, {BLOCK}))
     assert targets.audit(rows, {(BLOCK, "drc_markers", "chip"): "3"}, {BLOCK}) == []
+
+
+def test_closing_rate_counts_the_loop_as_two_cycles():
+    """The chip's closing rate (demo.fmax_ghz): a one-cycle path's slack moves one for one with
+    the period, the on-chip loop's (two cycles) two for one.  With the loop the tighter of the
+    two: 1 / (2.0 - 0.2 / 2) = 0.526 GHz.  Damaged copy: the loop's slack taken as one cycle's
+    (what the overall worst slack alone would give) reads 0.556 GHz and is not accepted."""
+    import demo
+    g = {"WNS_MAX": 0.2, "REST_WNS_MAX": 0.5, "LOOP_WNS_MAX": 0.2}
+    f = demo.fmax_ghz(g, 2.0)
+    assert abs(f - 1 / 1.9) < 1e-9, f
+    damaged = demo.fmax_ghz({"WNS_MAX": g["WNS_MAX"]}, 2.0)
+    assert abs(damaged - 1 / 1.8) < 1e-9 and abs(damaged - f) > 0.02

@@ -165,6 +165,16 @@ def test_demo_loop_rate_met_or_listed(loop):
 
 
 @pytest.mark.xdist_group("demo")
+def test_demo_loop_models_at_least_the_routed_pair(loop, demo_chip):
+    """The on-chip loop is simulated with the rule's pair at the study's chosen length; the
+    pair the chip routes must be no longer (else the loop's figure would flatter the chip)."""
+    loopbench, m = loop
+    rc, res = demo_chip
+    assert m["pair"]["layer"] == res["pair"]["rule"]["layer"] and m["pair"]["width_um"] == res["pair"]["rule"]["width"]
+    assert 0 < res["pair"]["pair_length_um"] <= m["pair"]["length_um"], (res["pair"], m["pair"])
+
+
+@pytest.mark.xdist_group("demo")
 def test_demo_loop_termination_catches_cut_leg(loop):
     """At the first corner's lowest swept rate: the terminated loop's swing at the receiver's pads sits in
     the TIA-644 window with zero errors; the damaged copy (one termination leg cut) fails the
