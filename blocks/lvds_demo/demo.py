@@ -50,10 +50,6 @@ GAP = 20.0          # um of IO filler at each end of a side and between cells (r
 MIN_ROW = 400.0     # um: the smallest side, so the core keeps room for the PRBS logic
 CORE_MARGIN = 20.0  # um between the ring's inner edge and the core rows (at the least)
 CORE_SIDE = 220.0   # um: side of the core rows, room for ~400 cells at PLACE_DENSITY
-# The on-chip loop is a two-cycle path (SDC): its bits must reach the checker after the edge
-# that captures their predecessor.  The flow's hold repair keeps this much more than that
-# (the first on-chip run, without it, left the loop 0.045 ns at tt).
-LOOP_HOLD_MARGIN_NS = 0.25
 # Every linkpad clamp in the ring beside a power pad, so the one demonstrator chip holds
 # every linkpad cell: (clamp, the ring instance it follows). The clamps take their supplies
 # from the ring buses by abutment like every ring cell; the sides were chosen so that no
@@ -496,7 +492,6 @@ def write_sources(res, swap=False):
         extra=[f"export IO_BONDPAD_NAME = {bp}", f"export IO_BONDPAD_SIZE = {bp_size:g}",
                "export IO_FILLER_CELLS = " + " ".join(ring_fill_cells()[0]),
                "export PLACE_DENSITY = 0.5", "export TNS_END_PERCENT = 100",
-               f"export HOLD_SLACK_MARGIN = {LOOP_HOLD_MARGIN_NS}",
                f"export PRE_PDN_TCL = {pair_route_tcl()}"])
     res["die_um"] = [die, die]
     res["sides"] = sides

@@ -57,8 +57,7 @@ flip-flop, the register of seed 004):
    Core rows: a 220 um square in the middle. Before PDN generation (`PRE_PDN_TCL`),
    `routing_rule.tcl`'s `lp_route_pair` draws the loop's pair between the two taps by the
    rule: TopMetal2, 3 um lines at 2 um, a vss shield line on each side, tied at the driver's
-   tap only. The pair's nets become special nets, which the routers leave alone. Hold repair
-   keeps 0.25 ns of margin (`HOLD_SLACK_MARGIN`), for the loop's two-cycle path (SDC below).
+   tap only. The pair's nets become special nets, which the routers leave alone.
 3. **supply**: every linkpad supply pin joined by abutment before any global connect, and on
    its own ring net in the final database; each termination against its receiver (`pairs`).
 4. **pair**: the pair read back from the final database (`lp_dump_pair`) and measured by
