@@ -74,11 +74,17 @@ def drc(name):
 
 def lvs(name):
     """Kit LVS against the hand CDL; a family declaring LVS = "connectivity" (device-less:
-    the kit LVS extracts no circuit) gets linkpad.verify.connect instead."""
+    the kit LVS extracts no circuit) gets linkpad.verify.connect instead, and one declaring
+    LVS = "kit+nets" (devices, plus nets with none, which the kit LVS purges) gets both."""
     from linkpad.verify.lvs import run_lvs
     if getattr(family(name), "LVS", "kit") == "connectivity":
         from linkpad.verify.connect import run_connectivity
         return _once(("lvs", name), lambda: run_connectivity(gds(name), name))
+    if getattr(family(name), "LVS", "kit") == "kit+nets":
+        # devices by the kit LVS, device-less nets by linkpad.verify.connect.run_named_nets
+        from linkpad.verify.connect import run_kit_lvs_and_nets
+        return _once(("lvs", name), lambda: run_kit_lvs_and_nets(
+            gds(name), ROOT / "cells" / name / f"{name}.cdl", BUILD / name / "lvs"))
     return _once(("lvs", name), lambda: run_lvs(gds(name), ROOT / "cells" / name / f"{name}.cdl",
                                                 BUILD / name / "lvs"))
 
@@ -186,7 +192,8 @@ def views(name, write=True):
     else:
         w, h = top.bbox(["prBoundary.boundary"]).x1, None
     lef = write_lef(top.gds, w, fam.pins(name, p), getattr(fam, "LEF_CLASS", "BLOCK"),
-                    getattr(fam, "LEF_OBS", OBS_DEFAULT), height=h, site=getattr(fam, "LEF_SITE", None))
+                    getattr(fam, "LEF_OBS", OBS_DEFAULT), height=h, site=getattr(fam, "LEF_SITE", None),
+                    obs_drawn=getattr(fam, "LEF_OBS_DRAWN", ()))
     v = fam.verilog(name, p)
     if write:
         d = ROOT / "cells" / name

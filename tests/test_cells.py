@@ -7,7 +7,7 @@ import pytest
 from conftest import BUILD, ROOT, built, cached, grouped
 from linkpad import cli, families
 from linkpad.verify.drc import run_drc
-from linkpad.verify.connect import run_connectivity
+from linkpad.verify.connect import run_connectivity, run_kit_lvs_and_nets
 from linkpad.verify.lvs import run_lvs
 from linkpad.verify.origin import equal_kit_cells
 
@@ -15,6 +15,10 @@ CELLS = cli.cells()
 # a device-less family (LVS = "connectivity") is signed off by linkpad.verify.connect: the kit
 # LVS extracts no circuit from it, so a comparison proves nothing about its wiring
 CONNECTIVITY = [c for c in CELLS if getattr(families.cell_family(c), "LVS", "kit") == "connectivity"]
+# a family with device-less nets beside its devices (LVS = "kit+nets", linkpad_lvds_tap: wires and
+# a substrate tie): the kit LVS purges such nets on both sides, so linkpad.verify.connect's
+# named-net check runs with it (its damaged copies: tests/test_lvds_tap.py)
+KIT_NETS = [c for c in CELLS if getattr(families.cell_family(c), "LVS", "kit") == "kit+nets"]
 
 
 def drc(cell):
@@ -25,6 +29,9 @@ def drc(cell):
 def lvs(cell):
     if cell in CONNECTIVITY:
         return cached(f"lvs_{cell}", lambda: run_connectivity(built(cell), cell).__dict__)
+    if cell in KIT_NETS:
+        return cached(f"lvs_{cell}", lambda: run_kit_lvs_and_nets(
+            built(cell), ROOT / "cells" / cell / f"{cell}.cdl", BUILD / "cells" / cell / "lvs").__dict__)
     return cached(f"lvs_{cell}", lambda: run_lvs(built(cell), ROOT / "cells" / cell / f"{cell}.cdl",
                                                  BUILD / "cells" / cell / "lvs").__dict__)
 

@@ -37,6 +37,7 @@ REGISTRY = {
     "lvds_rx": "lvds_rx",
     "fill": "fill",
     "corner": "corner",
+    "lvds_tap": "lvds_tap",
 }
 
 

@@ -81,3 +81,80 @@ def run_connectivity(gds, topcell: str | None = None) -> ConnectResult:
     detail = (f"{len(nets)} net(s) over {', '.join(present) or 'no metal'}; texts "
               f"{ {s: v for s, v in lab.items()} }")
     return ConnectResult(ok, time.time() - t, len(nets), present, lab, detail)
+
+
+# ---------------------------------------------------------------- named nets
+def run_named_nets(gds, topcell: str | None = None) -> ConnectResult:
+    """Connectivity of a cell whose nets carry no device (wires between pins, e.g.
+    linkpad_lvds_tap's PADP/PADN): the kit LVS purges device-less nets on both sides, so a
+    wire cut in two, or a pin shape off its net, still 'matches'.  Here every metal net
+    (Metal1..TopMetal2 through the drawn vias, as above) must carry exactly one net name and
+    every signal name must land on exactly one net: a cut net (its texts on two nets), a short
+    (two names on one net) and a floating piece (a net with no name) all fail.  A ring net
+    (pdk.RING_NETS) is several pieces in a ring slice (each bus a LEF port, joined by abutment
+    in the ring): each of its texts must land on a piece that holds one of its ring buses
+    (pdk.frame(), probed at the middle of the cell's prBoundary)."""
+    t = time.time()
+    ly = kdb.Layout()
+    ly.read(str(Path(gds)))
+    top = ly.cell(topcell) if topcell else ly.top_cells()[0]
+    if top is None:
+        raise KeyError(f"{gds}: no cell {topcell}")
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))
+    mets = [l2n.make_polygon_layer(ly.layer(*L(m)), m) for m in METALS]
+    vias = [l2n.make_polygon_layer(ly.layer(*L(v)), v) for v in VIAS]
+    for i, v in enumerate(vias):
+        l2n.connect(mets[i], v)
+        l2n.connect(v, mets[i + 1])
+    for reg in mets:
+        l2n.connect(reg)
+    l2n.extract_netlist()
+    circ = l2n.netlist().circuit_by_name(top.name)
+    nets = [n for n in (circ.each_net() if circ else [])
+            if any(not l2n.shapes_of_net(n, reg, True).is_empty() for reg in mets)]
+    present = [m for m, reg in zip(METALS, mets) if not reg.is_empty()]
+    on = {}                                   # name -> {cluster ids}
+    for m, reg in zip(METALS, mets):
+        tl = _text_layer(m)
+        if tl is None:
+            continue
+        it = kdb.RecursiveShapeIterator(ly, top, ly.layer(*tl))
+        while not it.at_end():
+            sh = it.shape()
+            if sh.is_text():
+                pos = sh.text_pos
+                n = l2n.probe_net(reg, it.trans() * kdb.Point(pos.x, pos.y))
+                on.setdefault(sh.text_string, set()).update([n.cluster_id] if n is not None else [None])
+            it.next()
+    # ring nets: the pieces that hold a bus of the net (LEF frame)
+    from linkpad.pdk import RING_NETS, frame
+    bnd = top.dbbox_per_layer(ly.layer(*L("prBoundary.boundary")))
+    xm = bnd.center().x if not bnd.empty() else top.dbbox().center().x
+    bus_ids = {}
+    for b in frame().buses:
+        n = l2n.probe_net(mets[METALS.index(b.layer)], kdb.DPoint(xm, (b.y0 + b.y1) / 2))
+        if n is not None:
+            bus_ids.setdefault(b.net, set()).add(n.cluster_id)
+    off_bus = sorted(s for s, ids in on.items() if s in RING_NETS and not ids <= bus_ids.get(s, set()))
+    names_of = {}
+    for s, ids in on.items():
+        for i in ids:
+            names_of.setdefault(i, set()).add(s)
+    split = sorted(s for s, ids in on.items() if s not in RING_NETS and (len(ids) != 1 or None in ids))
+    shorts = sorted("+".join(sorted(v)) for k, v in names_of.items() if k is not None and len(v) > 1)
+    unnamed = [n.cluster_id for n in nets if n.cluster_id not in names_of]
+    ok = bool(present) and not split and not shorts and not unnamed and not off_bus
+    detail = (f"{len(nets)} net(s); names on more than one net (or off metal): {split or 'none'}; "
+              f"ring-net texts off their buses: {off_bus or 'none'}; "
+              f"shorts: {shorts or 'none'}; nets without a name: {len(unnamed)}")
+    return ConnectResult(ok, time.time() - t, len(nets), present, {s: len(v) for s, v in on.items()}, detail)
+
+
+def run_kit_lvs_and_nets(gds, cdl, run_dir, topcell: str | None = None):
+    """The kit LVS against the hand CDL (its devices: e.g. a substrate tie) AND the named-net
+    check above (its device-less nets): one LvsResult, a match only when both pass."""
+    from linkpad.verify.lvs import LvsResult, run_lvs
+    r = run_lvs(gds, cdl, run_dir, topcell)
+    c = run_named_nets(gds, topcell)
+    return LvsResult(r.match and c.match, r.seconds + c.seconds, r.run_dir,
+                     f"{r.detail}\nnamed nets: {'pass' if c.match else 'FAIL'}: {c.detail}")

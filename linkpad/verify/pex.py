@@ -64,9 +64,26 @@ def magic_cmd(rc, repeatable=True) -> list[str]:
     return ["setarch", platform.machine(), "-R"] + cmd if repeatable else cmd
 
 
-def run_pex(gds, top, run_dir, repeatable=True) -> PexResult:
+TCL_LUMPED = """gds read {top}.gds
+load {top}
+flatten {flat}
+load {flat}
+select top cell
+extract all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice -o {top}_pex.spice
+quit -noprompt
+"""
+
+
+def run_pex(gds, top, run_dir, repeatable=True, style: str | None = None, resist: bool = True) -> PexResult:
     """repeatable=False runs Magic as before (randomised addresses, the caller's environment):
-    the damaged copy of the repeatability test, nothing else."""
+    the damaged copy of the repeatability test, nothing else.  style: a Magic extract style of
+    the kit's tech other than its default (e.g. 'ngspice(hrhc)', high R and C: the ss wiring),
+    set before the extraction.  resist=False: no R network (extresist off), every net one node
+    with its capacitances as the .ext holds them (after extresist Magic adds each coupling
+    capacitor to both nets' substrate C as well: RTimothyEdwards/magic#550, docs/routing_rule.md)."""
     run_dir = Path(run_dir)
     if run_dir.exists():
         shutil.rmtree(run_dir)
@@ -81,7 +98,10 @@ def run_pex(gds, top, run_dir, repeatable=True) -> PexResult:
     with tempfile.TemporaryDirectory(prefix="linkpad_pex_", dir=WORK_ROOT) as work:
         work = Path(work)
         shutil.copyfile(gds, work / f"{top}.gds")
-        (work / "pex.tcl").write_text(TCL.format(top=top, flat=flat))
+        tcl = (TCL if resist else TCL_LUMPED).format(top=top, flat=flat)
+        if style:
+            tcl = tcl.replace("select top cell\n", f"select top cell\nextract style {style}\n", 1)
+        (work / "pex.tcl").write_text(tcl)
         t = time.time()
         p = subprocess.run(cmd + ["pex.tcl"], cwd=work, env=env,
                            capture_output=True, text=True, timeout=3600)

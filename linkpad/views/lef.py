@@ -49,11 +49,13 @@ def _site(name: str) -> str:
 
 def write_lef(gds_cell: gdstk.Cell, width: float, signals: dict | None = None,
               cls: str = "BLOCK", obs: tuple = OBS_DEFAULT, height: float | None = None,
-              site: str | None = None) -> str:
+              site: str | None = None, obs_drawn: tuple = ()) -> str:
     """signals: {pin: (DIRECTION, USE)} for every non-supply pin drawn; a drawn pin the
     family does not declare, or a declared pin that is not drawn, is an error.  height:
     the macro's height where it is not the ring's (e.g. a bond pad, CLASS COVER).  site: a
-    site of the kit's IO LEF other than the ring's (the corner's), which must exist there."""
+    site of the kit's IO LEF other than the ring's (the corner's), which must exist there.
+    obs_drawn: layers of `obs` obstructed by their drawn shapes less the pins on them (not the
+    whole cell)."""
     f = frame()
     h = f.height if height is None else height
     pins = pin_rects(gds_cell)
@@ -88,12 +90,16 @@ def write_lef(gds_cell: gdstk.Cell, width: float, signals: dict | None = None,
                       f"        RECT {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} ;", "    END"]
         lines.append(f"  END {net}")
     lines += ["  OBS"]
-    # core-side Metal2 signal pins (those reaching the cell's top edge) must stay reachable;
-    # pad-edge pins (the bond pad's side, y = 0) are joined by abutment, not routed
+    # core-side pins (those reaching the cell's top edge, on an obstructed layer) must stay
+    # reachable; pad-edge pins (the bond pad's side, y = 0) are joined by abutment, not routed
     m2_pins = [p for p in pins if p[0] in signals and p[1] == "Metal2" and abs(p[5] - h) < 1e-6]
     for lay in obs:
         lines += [f"    LAYER {lay} ;"]
-        if lay == "Metal2" and m2_pins:
+        if lay in obs_drawn:
+            # a layer whose core-edge pins are routed to from above the cell (linkpad_lvds_tap's
+            # TopMetal2): its drawn shapes are the obstruction, less every pin shape on it
+            lines += _obs_drawn(gds_cell, [p for p in pins if p[1] == lay], lay)
+        elif lay == "Metal2" and m2_pins:
             lines += _m2_obs_below_pins(gds_cell, width, m2_pins)
         else:
             lines += [f"      RECT 0.000 0.000 {width:.3f} {h:.3f} ;"]
@@ -129,3 +135,21 @@ def supply_only_verilog(name: str, nets, what: str) -> str:
     body = "\n".join(f"    inout {n};" for n in nets)
     return (f"// {name}: {what}. Behavioural model: supply pins only, no logic.\n"
             f"`timescale 1ns/1ps\nmodule {name} ({ports});\n{body}\nendmodule\n")
+
+
+def _obs_drawn(gds_cell, layer_pins, layer) -> list[str]:
+    """Obstruction on `layer`: every drawn shape of it less the pin shapes on it (ring buses,
+    core-edge pins), as rectangles."""
+    import klayout.db as kdb
+    dbu = 0.001
+    lay = L(layer)
+    drawn = kdb.Region()
+    for poly in gds_cell.get_polygons(layer=lay[0], datatype=lay[1]):
+        drawn.insert(kdb.DPolygon([kdb.DPoint(x, y) for x, y in poly.points]).to_itype(dbu))
+    pin_reg = kdb.Region()
+    for _n, _l, x0, y0, x1, y1 in layer_pins:
+        pin_reg.insert(kdb.DBox(x0, y0, x1, y1).to_itype(dbu))
+    rest = (drawn - pin_reg).merged()
+    return [f"      RECT {b.left:.3f} {b.bottom:.3f} {b.right:.3f} {b.top:.3f} ;"
+            for b in sorted((t.bbox().to_dtype(dbu) for t in rest.decompose_trapezoids_to_region().each()),
+                            key=lambda b: (b.left, b.bottom))]

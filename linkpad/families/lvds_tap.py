@@ -1,0 +1,209 @@
+"""linkpad_lvds_tap: brings an LVDS pad pair from the ring's pair port up to the core edge on
+TopMetal2, so a block can route the pair between two pads on chip (an on-chip loopback from a
+driver pad to a receiver pad across the die) by the measured routing rule of
+docs/routing_rule.md: TopMetal2 lines 3 um wide at TM2.b, a grounded TopMetal2 shield of the
+same width at TM2.b on each side.
+
+A passive ring cell with no device but a substrate tie.  Floorplan (cell coordinates; the die
+edge at y = 0, the core edge at y = frame height):
+
+  - the pair port (draw/ring.pair_port) on BOTH edges: the PADN and PADP lines (Metal3..Metal5,
+    between the die edge and the first buses) run the full width, so the cell passes the pair
+    through: linkpad_lvds_term may abut its left edge, linkpad_lvds_rx (or linkpad_lvds_tx)
+    its right edge, as they abut each other without it;
+  - from each line a wide Metal2 strap (Metal1 under it, Via1-stitched over its length) runs
+    up under the ring buses, PADP's on the left, PADN's on the right (mirror images);
+  - in the first gap between the ring buses on Metal3..TopMetal1 whose TopMetal2 is free up
+    to the core edge (LEF: y 134..140 in kit 0.3.0), a via stack Metal2 -> TopMetal2 per net,
+    its landings spaced from the buses by their wide-metal rules (Mn.f, TM1.b, TM2.b);
+  - from there a TopMetal2 line per net to the core edge, and two vss shields beside them:
+    left to right shield, PADP, PADN, shield, each `layout.core_w` wide (the routing rule's
+    width), at TM2.b, centred and mirror-symmetric about the cell's centre line except that P
+    and N swap (placed mirrored, the cell presents shield, PADN, PADP, shield).  The shields
+    reach the TopMetal1 vss bus through TopVia2 arrays; in the LEF they are `vss` ports.
+  - a ptap1 strip under the Metal3 vss bus, stacked into it: the substrate tie that keeps the
+    cell on the kit LVS (RT1 in the hand CDL).
+"""
+from __future__ import annotations
+
+from linkpad import params as P
+from linkpad.draw.core import Box, Cell, snap
+from linkpad.draw.ring import EDGE, PAIR_LAYERS, pair_port, pair_port_y, pin_depth, ring_slice
+from linkpad.draw.tap import tap, tap_min_width
+from linkpad.draw.via import cut_array, stack
+from linkpad.pdk import RING_LAYERS, frame
+from linkpad.rules import rule
+
+NAME = "lvds_tap"
+VIEWS = ("lef", "verilog")
+# the kit LVS checks the one device (the substrate tie) but purges device-less nets on both
+# sides: PADP/PADN and the shields' tie to vss are proven by linkpad.verify.connect.run_named_nets
+LVS = "kit+nets"
+# the core-edge TopMetal2 lines (pins and shields) are routed to from above: the cell's other
+# TopMetal2 (the lines below their pins, the gap landings) is obstruction (linkpad.views.lef)
+LEF_OBS = ("Metal1", "Metal2", "Via1", "TopMetal2")
+LEF_OBS_DRAWN = ("TopMetal2",)
+NETS = ("PADP", "PADN")
+SHIELD_NET = "vss"                 # the shields' ring net (its TopMetal1 bus takes their TopVia2 arrays)
+STRAP_EDGE = EDGE + rule("Mn.f")   # straps (Metal1/Metal2, wider than 10 um possible) from the cell sides: M1.f/Mn.f past the edge ties' landings
+STRAP_SP = rule("Mn.f")            # least gap between the two straps (wide lines: Mn.f, M1.f)
+BUS_SP = rule("Mn.f")              # gap landings (Metal2..Metal5) from the ring buses above and below (wide buses: Mn.f)
+TIE_H = 2.0                        # ptap1 strip height: holds a Cont array (Cnt.a + 2 Cnt.c), pSD.k area
+
+SCHEMA = {
+    "cell": {"name": ("str",), "family": ("enum", (NAME,)), "sites": ("int", 10, 200)},
+    # core_w: width of the four core-edge TopMetal2 lines (the routing rule's width: equals
+    # tests/cases/shield_study.toml [point] width, tests/test_lvds_tap.py); strap_w: width of
+    # each Metal2 strap (Metal1 under it) from the pair port to the gap
+    "layout": {"core_w": ("num", 2.0, 5.0), "strap_w": ("num", 1.0, 20.0)},
+}
+
+
+def load(path) -> dict:
+    return P.load(path, SCHEMA)
+
+
+def _err(p, key, msg):
+    raise P.ParamError(f"{p.get('_path', '<parameters>')}: {key} = {_val(p, key)}; {msg}")
+
+
+def _val(p, key):
+    sec, k = key.split(".")
+    return p[sec][k]
+
+
+def gap(f=None) -> tuple[float, float]:
+    """(y0, y1): the first interval free of ring buses on every layer below TopMetal2 whose
+    TopMetal2 is free from a TM2.b above the highest TopMetal2 bus up to the core edge (LEF)."""
+    f = f or frame()
+    low = RING_LAYERS[:-1]
+    tm2_top = max(b.y1 for b in f.buses if b.layer == RING_LAYERS[-1])
+    edges = sorted({0.0, f.height} | {y for b in f.buses if b.layer in low for y in (b.y0, b.y1)})
+    need = 2 * rule("TM1.b") + rule("TV2.a") + 2 * rule("TV2.c")   # a TopVia2 row in a TopMetal1 landing
+    for a, b in zip(edges, edges[1:]):
+        free = not any(bb.y0 < b and bb.y1 > a for bb in f.buses if bb.layer in low)
+        if free and b - a >= need - 1e-9 and b - rule("TM1.b") - rule("TM2.b") >= tm2_top + rule("TM2.b") - 1e-9 \
+                and a > max(pair_port_y(f)["PADP"]):
+            return a, b
+    raise ValueError(f"{f.lef_path}: no gap between the ring buses below TopMetal2 for the tap's via stack")
+
+
+def core_lines(width: float, w: float) -> dict:
+    """{'shield_l', 'PADP', 'PADN', 'shield_r'}: (x0, x1) of the core-edge TopMetal2 lines,
+    w wide at TM2.b, centred in the cell."""
+    s = rule("TM2.b")
+    x0 = snap((width - (4 * w + 3 * s)) / 2)
+    names = ("shield_l", "PADP", "PADN", "shield_r")
+    return {n: (snap(x0 + i * (w + s)), snap(x0 + i * (w + s) + w)) for i, n in enumerate(names)}
+
+
+def draw(p) -> Cell:
+    c_ = p["cell"]
+    lay = p["layout"]
+    f = frame()
+    top = Cell(c_["name"])
+    width = ring_slice(top, c_["sites"], f)
+    w, sw = lay["core_w"], lay["strap_w"]
+    if w < rule("TM2.a") - 1e-9:
+        _err(p, "layout.core_w", f"allowed >= {rule('TM2.a')} (TM2.a)")
+    xs = core_lines(width, w)
+    if xs["shield_l"][0] < rule("TM2.b") - 1e-9:
+        _err(p, "layout.core_w", f"the four lines at TM2.b need {4 * w + 3 * rule('TM2.b') + 2 * rule('TM2.b'):g} um "
+             f"with TM2.b to the cell edges; cell.sites = {c_['sites']} gives {width:g} um")
+    if abs((xs["shield_l"][0] + xs["shield_r"][1]) - width) > 1e-9:
+        _err(p, "layout.core_w", "the lines are not centred on the grid (width - 4 core_w - 3 TM2.b must "
+             "be an even number of grid steps)")
+    # gap landings (LEF buses): Metal2..Metal5 BUS_SP from the buses, TopMetal1 TM1.b
+    g0, g1 = gap(f)
+    land_m = (snap(g0 + BUS_SP), snap(g1 - BUS_SP))
+    land_t = (snap(g0 + rule("TM1.b")), snap(g1 - rule("TM1.b")))
+    tm2_top = max(b.y1 for b in f.buses if b.layer == "TopMetal2")
+    # straps: PADP's at the left edge, PADN's mirrored at the right
+    strap = {"PADP": (STRAP_EDGE, snap(STRAP_EDGE + sw)), "PADN": (snap(width - STRAP_EDGE - sw), snap(width - STRAP_EDGE))}
+    if strap["PADN"][0] - strap["PADP"][1] < STRAP_SP - 1e-9:
+        _err(p, "layout.strap_w", f"allowed <= {(width - 2 * STRAP_EDGE - STRAP_SP) / 2:g} in a {width:g} um cell "
+             "(the two straps Mn.f apart)")
+    # the gap stack of each net spans its strap and its core line; the two stacks' TopMetal2
+    # keep TM2.b (which the lines' own spacing gives)
+    stackx = {"PADP": (strap["PADP"][0], max(strap["PADP"][1], xs["PADP"][1])),
+              "PADN": (min(strap["PADN"][0], xs["PADN"][0]), strap["PADN"][1])}
+    if stackx["PADN"][0] - stackx["PADP"][1] < rule("TM2.b") - 1e-9:
+        _err(p, "layout.strap_w", f"the gap via stacks come closer than TM2.b; allowed <= "
+             f"{xs['PADP'][1] - STRAP_EDGE:g}")
+    ports = pair_port_y(f)
+    info = {"width_um": width, "gap": [g0, g1], "core": {}, "strap": {}, "stack": {}, "pair_port": {}}
+    pin_h = pin_depth(f)
+    for n in NETS:
+        line = pair_port(top, n, 0.0, width, f)
+        top.port(n, PAIR_LAYERS[0], line)
+        x0, x1 = strap[n]
+        y0 = line.y0
+        # Metal2 strap from its pair-port line up into the gap; Metal1 under it, stitched
+        m2 = top.rect("Metal2", x0, y0, x1, land_m[1])
+        top.rect("Metal1", x0, y0, x1, land_m[1])
+        cut_array(top, "Via1", m2)
+        cut_array(top, "Via2", Box(x0, line.y0, x1, line.y1))
+        # the gap stack: Metal2..Metal5 on the wide landing, Metal5..TopMetal2 on TopMetal1's
+        sx0, sx1 = stackx[n]
+        bm = Box(sx0, land_m[0], sx1, land_m[1])
+        bt = Box(sx0, land_t[0], sx1, land_t[1])
+        if bt.y0 - tm2_top < rule("TM2.b") - 1e-9:
+            raise ValueError(f"gap landing at y {bt.y0} within TM2.b of the TopMetal2 bus (y {tm2_top})")
+        stack(top, bm, "Metal2", "Metal5")
+        stack(top, bt, "Metal5", "TopMetal2")
+        # the core line: TopMetal2 from the landing to the core edge, pin at the edge
+        cx0, cx1 = xs[n]
+        top.rect("TopMetal2", cx0, bt.y0, cx1, f.height)
+        pin = Box(cx0, f.height - pin_h, cx1, f.height)
+        top.pin("TopMetal2", n, pin)
+        top.port(n, "TopMetal2", pin)
+        info["core"][n] = [cx0, f.height - pin_h, cx1, f.height]
+        info["strap"][n] = [x0, y0, x1, land_m[1]]
+        info["stack"][n] = [bt.x0, bt.y0, bt.x1, bt.y1]
+        info["pair_port"][n] = [line.x0, line.y0, line.x1, line.y1]
+    # shields: vss, from TM2.b above the landings to the core edge, TopVia2 into the
+    # TopMetal1 vss bus
+    vb = f.buses_of(SHIELD_NET, "TopMetal1")
+    if not vb:
+        raise ValueError(f"{f.lef_path}: no TopMetal1 {SHIELD_NET} bus for the shields")
+    vb = max(vb, key=lambda b: b.y1)
+    ys0 = snap(land_t[1] + rule("TM2.b"))
+    for k in ("shield_l", "shield_r"):
+        sx0, sx1 = xs[k]
+        top.rect("TopMetal2", sx0, ys0, sx1, f.height)
+        if not cut_array(top, "TopVia2", Box(sx0, vb.y0, sx1, vb.y1)):
+            raise ValueError(f"no TopVia2 fits a {w} um shield")
+        pin = Box(sx0, f.height - pin_h, sx1, f.height)
+        top.pin("TopMetal2", SHIELD_NET, pin)
+        info["core"][k] = [sx0, f.height - pin_h, sx1, f.height]
+    # substrate tie: ptap1 across the straps' span, centred in the Metal3 vss bus above the gap
+    bus = [b for b in f.buses_of(SHIELD_NET, PAIR_LAYERS[0]) if b.y0 >= g1 - 1e-9]
+    if not bus:
+        raise ValueError(f"{f.lef_path}: no {PAIR_LAYERS[0]} {SHIELD_NET} bus above the gap for the tie")
+    bus = min(bus, key=lambda b: b.y0)
+    yc = snap((bus.y0 + bus.y1) / 2)
+    tb = Box(STRAP_EDGE, snap(yc - TIE_H / 2), snap(width - STRAP_EDGE), snap(yc + TIE_H / 2))
+    assert tb.h >= tap_min_width()
+    m1 = tap(top, "p", tb)
+    stack(top, m1, "Metal1", PAIR_LAYERS[0])
+    info["tie"] = [tb.x0, tb.y0, tb.x1, tb.y1]
+    top.info = info
+    return top
+
+
+def pins(cell, p) -> dict:
+    return {"PADP": ("INOUT", "ANALOG"), "PADN": ("INOUT", "ANALOG")}
+
+
+def verilog(cell, p) -> str:
+    n = p["cell"]["name"]
+    return (f"// {n}: LVDS pair tap: the pair port (PADP, PADN) brought up to the core edge on TopMetal2,\n"
+            f"// between two vss shields.  Behavioural model: wires only; the pins only connect.\n"
+            f"`timescale 1ns/1ps\nmodule {n} (PADP, PADN, iovdd, iovss, vdd, vss);\n"
+            f"    inout PADP;\n    inout PADN;\n"
+            f"    inout iovdd;\n    inout iovss;\n    inout vdd;\n    inout vss;\nendmodule\n")
+
+
+def measure(cell, p, pex, out_dir, corners=("tt", "ss")) -> dict:
+    from linkpad.sim.lvds_tap import measure_tap
+    return measure_tap(cell, p, pex, out_dir, corners)
