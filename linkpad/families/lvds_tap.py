@@ -48,6 +48,7 @@ SHIELD_NET = "vss"                 # the shields' ring net (its TopMetal1 bus ta
 STRAP_EDGE = EDGE + rule("Mn.f")   # straps (Metal1/Metal2, wider than 10 um possible) from the cell sides: M1.f/Mn.f past the edge ties' landings
 STRAP_SP = rule("Mn.f")            # least gap between the two straps (wide lines: Mn.f, M1.f)
 BUS_SP = rule("Mn.f")              # gap landings (Metal2..Metal5) from the ring buses above and below (wide buses: Mn.f)
+TOP_EDGE = rule("TM2.b") / 2       # TopMetal1/TopMetal2 gap landings from the cell sides: two cells side by side keep TM2.b (> TM1.b)
 TIE_H = 2.0                        # ptap1 strip height: holds a Cont array (Cnt.a + 2 Cnt.c), pSD.k area
 
 SCHEMA = {
@@ -123,14 +124,25 @@ def draw(p) -> Cell:
     if strap["PADN"][0] - strap["PADP"][1] < STRAP_SP - 1e-9:
         _err(p, "layout.strap_w", f"allowed <= {(width - 2 * STRAP_EDGE - STRAP_SP) / 2:g} in a {width:g} um cell "
              "(the two straps Mn.f apart)")
-    # the gap stack of each net spans its strap and its core line; the two stacks' TopMetal2
-    # keep TM2.b (which the lines' own spacing gives)
-    stackx = {"PADP": (strap["PADP"][0], max(strap["PADP"][1], xs["PADP"][1])),
-              "PADN": (min(strap["PADN"][0], xs["PADN"][0]), strap["PADN"][1])}
-    if stackx["PADN"][0] - stackx["PADP"][1] < rule("TM2.b") - 1e-9:
-        _err(p, "layout.strap_w", f"the gap via stacks come closer than TM2.b; allowed <= "
-             f"{xs['PADP'][1] - STRAP_EDGE:g}")
+    # the gap stack of each net: Metal2..Metal5 over its strap and its core line, from EDGE
+    # (the two nets' Mn.f apart); Metal5..TopMetal2 from TOP_EDGE to its core line (the two
+    # nets' TopMetal2 TM2.b apart, as the lines)
+    stackm = {"PADP": (EDGE, max(strap["PADP"][1], xs["PADP"][1])),
+              "PADN": (min(strap["PADN"][0], xs["PADN"][0]), snap(width - EDGE))}
+    stackt = {"PADP": (TOP_EDGE, xs["PADP"][1]), "PADN": (xs["PADN"][0], snap(width - TOP_EDGE))}
+    if stackm["PADN"][0] - stackm["PADP"][1] < BUS_SP - 1e-9:
+        _err(p, "layout.strap_w", f"the gap landings come closer than Mn.f; allowed <= "
+             f"{(width - 2 * STRAP_EDGE - STRAP_SP) / 2:g}")
     ports = pair_port_y(f)
+    # shields: vss, from the bottom of the TopMetal1 vss bus (their TopVia2 arrays' landing)
+    # to the core edge
+    vb = f.buses_of(SHIELD_NET, "TopMetal1")
+    if not vb:
+        raise ValueError(f"{f.lef_path}: no TopMetal1 {SHIELD_NET} bus for the shields")
+    vb = max(vb, key=lambda b: b.y1)
+    ys0 = vb.y0
+    if ys0 - rule("TM2.b") - land_t[1] < rule("TM2.a") - 1e-9:
+        raise ValueError(f"TopMetal1 {SHIELD_NET} bus at y {vb.y0}: no room for the lines' TopMetal2 below it")
     info = {"width_um": width, "gap": [g0, g1], "core": {}, "strap": {}, "stack": {}, "pair_port": {}}
     pin_h = pin_depth(f)
     for n in NETS:
@@ -139,20 +151,36 @@ def draw(p) -> Cell:
         x0, x1 = strap[n]
         y0 = line.y0
         # Metal2 strap from its pair-port line up into the gap; Metal1 under it, stitched
-        m2 = top.rect("Metal2", x0, y0, x1, land_m[1])
+        top.rect("Metal2", x0, y0, x1, land_m[1])
         top.rect("Metal1", x0, y0, x1, land_m[1])
-        cut_array(top, "Via1", m2)
-        cut_array(top, "Via2", Box(x0, line.y0, x1, line.y1))
+        # a foot along the line (Metal2 and Metal1): Via2 over its length into the line, which
+        # it doubles, except where the other net's strap crosses the line's band (Mn.f / M1.f
+        # from that strap)
+        fx0, fx1 = STRAP_EDGE, snap(width - STRAP_EDGE)
+        for o in NETS:
+            if o != n and ports[o][0] < line.y0:           # o's strap starts below this line
+                if strap[o][0] > x1:
+                    fx1 = snap(strap[o][0] - STRAP_SP)
+                else:
+                    fx0 = snap(strap[o][1] + STRAP_SP)
+        foot = top.rect("Metal2", fx0, line.y0, fx1, line.y1)
+        top.box("Metal1", foot)
+        cut_array(top, "Via2", foot)
+        cut_array(top, "Via1", foot)
+        # the strap's Metal1 stitched to its Metal2 over its length, above the foot's cuts
+        # (V1.b1 between the two arrays)
+        cut_array(top, "Via1", Box(x0, snap(line.y1 + rule("V1.b1")), x1, land_m[1]))
         # the gap stack: Metal2..Metal5 on the wide landing, Metal5..TopMetal2 on TopMetal1's
-        sx0, sx1 = stackx[n]
-        bm = Box(sx0, land_m[0], sx1, land_m[1])
-        bt = Box(sx0, land_t[0], sx1, land_t[1])
+        bm = Box(stackm[n][0], land_m[0], stackm[n][1], land_m[1])
+        bt = Box(stackt[n][0], land_t[0], stackt[n][1], land_t[1])
         if bt.y0 - tm2_top < rule("TM2.b") - 1e-9:
             raise ValueError(f"gap landing at y {bt.y0} within TM2.b of the TopMetal2 bus (y {tm2_top})")
         stack(top, bm, "Metal2", "Metal5")
         stack(top, bt, "Metal5", "TopMetal2")
-        # the core line: TopMetal2 from the landing to the core edge, pin at the edge
+        # TopMetal2 at the landing's width up to TM2.b below the shields (which start at the
+        # TopMetal1 vss bus they reach down to), then the core line to the core edge
         cx0, cx1 = xs[n]
+        top.rect("TopMetal2", bt.x0, bt.y0, bt.x1, ys0 - rule("TM2.b"))
         top.rect("TopMetal2", cx0, bt.y0, cx1, f.height)
         pin = Box(cx0, f.height - pin_h, cx1, f.height)
         top.pin("TopMetal2", n, pin)
@@ -161,13 +189,6 @@ def draw(p) -> Cell:
         info["strap"][n] = [x0, y0, x1, land_m[1]]
         info["stack"][n] = [bt.x0, bt.y0, bt.x1, bt.y1]
         info["pair_port"][n] = [line.x0, line.y0, line.x1, line.y1]
-    # shields: vss, from TM2.b above the landings to the core edge, TopVia2 into the
-    # TopMetal1 vss bus
-    vb = f.buses_of(SHIELD_NET, "TopMetal1")
-    if not vb:
-        raise ValueError(f"{f.lef_path}: no TopMetal1 {SHIELD_NET} bus for the shields")
-    vb = max(vb, key=lambda b: b.y1)
-    ys0 = snap(land_t[1] + rule("TM2.b"))
     for k in ("shield_l", "shield_r"):
         sx0, sx1 = xs[k]
         top.rect("TopMetal2", sx0, ys0, sx1, f.height)

@@ -9,4 +9,4 @@ sites = 24
 [layout]
 core_w = 3.0        # TopMetal2 width of the core-edge lines (shield, PADP, PADN, shield): the routing
                     # rule's width, tests/cases/shield_study.toml [point] width (checked by tests/test_lvds_tap.py)
-strap_w = 8.0       # Metal2 strap width (Metal1 under it), pair port to the gap: sets r_padp/r_padn
+strap_w = 10.1      # Metal2 strap width (Metal1 under it), pair port to the gap: sets r_padp/r_padn
