@@ -115,3 +115,47 @@ def test_termination_joins_the_receiver_pads_by_abutment():
 def test_pair_check_catches_a_gap():
     """Damaged copy: the termination 0.5 um away from the receiver (each net in two pieces)."""
     assert _pair(0.5, "damaged_gap") == {"PADP": 2, "PADN": 2, "shorted": False}
+
+
+# linkpad_lvds_tap passes the pair port through (draw/ring.pair_port on both edges): it abuts
+# the receiver's left edge (or the driver's) on its right and the termination's right edge on
+# its left.  Its DRC in that row (term | tap | rx with its bond pads, beside kit cells) is in
+# test_pads.py's tap row.
+TAP = "linkpad_lvds_tap"
+
+
+def _pair_cells(left, right, tag, gap=0.0):
+    from linkpad.verify.abut import pair_nets, pair_row
+    d = BUILD / "pair"
+    d.mkdir(parents=True, exist_ok=True)
+    top = pair_row(built(left), left, built(right), right, d / f"{tag}.gds", gap)
+    return pair_nets(d / f"{tag}.gds", top)
+
+
+def _term_tap_rx(tag, gap=0.0):
+    """term | tap | rx in one row (gap > 0 after the tap: a damaged copy)."""
+    from linkpad.verify.abut import pair_nets, pair_row
+    d = BUILD / "pair"
+    d.mkdir(parents=True, exist_ok=True)
+    left = pair_row(built("linkpad_lvds_term"), "linkpad_lvds_term", built(TAP), TAP, d / f"{tag}_lt.gds")
+    top = pair_row(d / f"{tag}_lt.gds", left, built("linkpad_lvds_rx"), "linkpad_lvds_rx", d / f"{tag}.gds", gap)
+    return pair_nets(d / f"{tag}.gds", top)
+
+
+def test_tap_joins_the_receiver_pads_by_abutment():
+    assert _pair_cells(TAP, "linkpad_lvds_rx", "tap_rx") == {"PADP": 1, "PADN": 1, "shorted": False}
+
+
+def test_termination_joins_the_tap_by_abutment():
+    assert _pair_cells("linkpad_lvds_term", TAP, "term_tap") == {"PADP": 1, "PADN": 1, "shorted": False}
+
+
+def test_term_tap_rx_row_is_one_pair():
+    assert _term_tap_rx("term_tap_rx") == {"PADP": 1, "PADN": 1, "shorted": False}
+
+
+def test_tap_pair_check_catches_a_gap():
+    """Damaged copies: the tap 0.5 um away from the receiver, and the receiver 0.5 um away from
+    term | tap: each net in two pieces."""
+    assert _pair_cells(TAP, "linkpad_lvds_rx", "tap_rx_gap", 0.5) == {"PADP": 2, "PADN": 2, "shorted": False}
+    assert _term_tap_rx("term_tap_rx_gap", 0.5) == {"PADP": 2, "PADN": 2, "shorted": False}

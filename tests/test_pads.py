@@ -166,6 +166,21 @@ def _row():
     return pad.ring_row(d / "row.gds", cells), "PAD_ROW"
 
 
+TAP = "linkpad_lvds_tap"
+
+
+def _tap_row():
+    """The pair tap between the termination and the receiver (with its bond pads), between the
+    kit's IOPadVdd and a filler, as drawn and mirrored: the tap passes the pair port through."""
+    bp = bpdraw.draw()
+    cells = [cli.family(n).draw(cli.params(n)) for n in (TERM, TAP)]
+    cells.append(pad.with_bondpad(cli.family("linkpad_lvds_rx").draw(cli.params("linkpad_lvds_rx")), bp,
+                                  PAIRS["linkpad_lvds_rx"]))
+    d = OUT / "tap_row"
+    d.mkdir(parents=True, exist_ok=True)
+    return pad.ring_row(d / "row.gds", cells), "PAD_ROW"
+
+
 def _pad_slots(row_gds):
     """{pad: [(x0, y0, x1, y1), ...]} of each bonded pad's instances in the row (row frame)."""
     import klayout.db as kdb
@@ -189,7 +204,7 @@ def drc_batch():
 
     def run():
         row = _row()
-        items = [("row", *row)]
+        items = [("row", *row), ("tap_row", *_tap_row())]
         items += [(c["id"], _diode_files(c)[0], c["id"]) for c in CHECKED]
         items.append(("dio_no_psd", _diode_files(CHECKED[0], drop_layer("pSD"))[0], CHECKED[0]["id"]))
         items.append(("padfaults", *_pad_faults()))
@@ -223,6 +238,12 @@ def test_pad_drc_antenna_clean_with_bondpad(name):
 def test_pads_abut_kit_cells_in_a_row():
     """All bonded pads and pairs between the kit's IOPadVdd and a filler, both orientations."""
     assert drc_batch()["by_tag"]["row"] == {}
+
+
+@BATCH
+def test_tap_between_termination_and_receiver_drc_clean():
+    """term | tap | rx (bonded) between the kit's IOPadVdd and a filler, both orientations."""
+    assert drc_batch()["by_tag"]["tap_row"] == {}
 
 
 @BATCH

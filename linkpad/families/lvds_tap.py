@@ -228,3 +228,114 @@ def verilog(cell, p) -> str:
 def measure(cell, p, pex, out_dir, corners=("tt", "ss")) -> dict:
     from linkpad.sim.lvds_tap import measure_tap
     return measure_tap(cell, p, pex, out_dir, corners)
+
+
+# ------------------------------------------------------------------ datasheet
+FIGS = (("r_padp", "PADP, pair port (worse end) to core pin", "ohm"),
+        ("r_padn", "PADN, pair port (worse end) to core pin", "ohm"),
+        ("r_padp_left", "PADP from the left-edge end", "ohm"), ("r_padp_right", "PADP from the right-edge end", "ohm"),
+        ("r_padn_left", "PADN from the left-edge end", "ohm"), ("r_padn_right", "PADN from the right-edge end", "ohm"),
+        ("c_padp", "PADP to ground (all but PADN)", "fF"), ("c_padn", "PADN to ground (all but PADP)", "fF"),
+        ("c_pn", "PADP to PADN", "fF"))
+SCALE = {"ohm": 1.0, "fF": 1e15}
+
+
+def table_numbers(md: str) -> dict:
+    """Read back the datasheet's figure rows: {figure: {corner: value in its unit}}."""
+    out = {}
+    head = None
+    for line in md.splitlines():
+        cols = [c.strip() for c in line.strip().strip("|").split("|")]
+        if cols and cols[0] == "figure":
+            head = cols
+            continue
+        if head and len(cols) == len(head) and cols[0].startswith("`") and cols[0].endswith("`"):
+            out[cols[0].strip("`")] = {c: float(v) for c, v in zip(head[2:-1], cols[2:-1])}
+    return out
+
+
+def datasheet(cell, p, figs, meta) -> str:
+    from linkpad import targets
+    from linkpad.sim.lvds_tap import MAGIC_STYLE
+    n = p["cell"]["name"]
+    f = frame()
+    info = cell.info
+    corners = [c for c in ("tt", "ss", "ff") if c in figs["r_padp"]]
+    core = info["core"]
+
+    def rect(k):
+        x0, y0, x1, y1 = core[k]
+        return f"{x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f}"
+    pp = info["pair_port"]
+    lines = [f"# {n}", "",
+             f"LVDS pair tap: {info['width_um']:g} um x {f.height:g} um slice of the sg13g2_io ring "
+             f"({int(p['cell']['sites'])} sg13g2_ioSite sites; LEF `{n}.lef`, CLASS BLOCK) that brings the pad "
+             "pair PADP/PADN from the ring's pair port up to the core edge on TopMetal2, so that a block can "
+             "route the pair between two pads on chip: an on-chip loopback from a driver pad to a receiver "
+             "pad across the die, by the routing rule of docs/routing_rule.md (TopMetal2 lines "
+             f"{p['layout']['core_w']:g} um wide at TM2.b, a grounded TopMetal2 shield of the same width at "
+             "TM2.b on each side, the shield tied to ground at the driver end only).", "",
+             "## What it is for, and how it is placed", "",
+             "- The pair port (Metal3..Metal5 lines between the die edge and the first ring buses, "
+             "draw/ring.pair_port) runs through the cell from edge to edge: the cell abuts "
+             "linkpad_lvds_rx's left edge (or linkpad_lvds_tx's, same port) on its right, and "
+             "linkpad_lvds_term's right edge on its left, and passes the pair on, so the termination "
+             "still sits on the pad nets. No wire is routed to the pads themselves (ORFS routes no net "
+             "that holds a bond pad); the block routes from this cell's core-edge pins instead.",
+             "- At the core edge (y = {0:g}), TopMetal2, left to right: shield (vss), PADP, PADN, shield "
+             "(vss), each {1:g} um wide at TM2.b = {2:g} um, centred and mirror-symmetric except that P "
+             "and N swap: placed mirrored (MX on a south side, or the other sides' orientations), the cell "
+             "presents shield, PADN, PADP, shield. Route the pair and its two shields straight on from "
+             "these four pins, at the same widths and spaces.".format(f.height, p["layout"]["core_w"], rule("TM2.b")),
+             "- The shields are tied to the ring's vss here (TopVia2 onto the TopMetal1 vss bus). The "
+             "rule ties a shield at the driver (near) end only: at the far (receiver) end, stop the "
+             "routed shields short of that tap's two vss pins and leave them unconnected, or the shield "
+             "is tied at both ends (docs/routing_rule.md: worse for short runs on the top metals).",
+             "", "## Pins (LEF)", "",
+             f"- PADP: pair-port line, Metal3, Metal4, Metal5, RECT {pp['PADP'][0]:.3f} {pp['PADP'][1]:.3f} "
+             f"{pp['PADP'][2]:.3f} {pp['PADP'][3]:.3f}; core edge, TopMetal2, RECT {rect('PADP')}.",
+             f"- PADN: pair-port line, Metal3, Metal4, Metal5, RECT {pp['PADN'][0]:.3f} {pp['PADN'][1]:.3f} "
+             f"{pp['PADN'][2]:.3f} {pp['PADN'][3]:.3f}; core edge, TopMetal2, RECT {rect('PADN')}.",
+             f"- vss: the ring buses, plus the shields at the core edge, TopMetal2, RECT {rect('shield_l')} "
+             f"and RECT {rect('shield_r')}.",
+             "- iovdd, iovss, vdd: the ring buses (from the kit LEF). TopMetal2 below the core-edge pins is "
+             "obstruction (the lines and their landings); Metal1, Metal2 and Via1 are obstructed over the cell.",
+             "", "## Inside", "",
+             f"Each pair-port line takes a Metal2 strap {p['layout']['strap_w']:g} um wide (Metal1 under it, "
+             "Via1-stitched, and a Metal2/Metal1 foot along the line with Via2 over its length) up under the "
+             f"ring buses to the gap between them at y {info['gap'][0]:g}..{info['gap'][1]:g} (the LEF buses: "
+             "the first gap on Metal3..TopMetal1 with TopMetal2 free above it), where a via stack Metal2 -> "
+             "TopMetal2 sits (landings Mn.f from the buses on Metal2..Metal5, TM1.b on TopMetal1; one row "
+             "of TopVia2, all a 6 um gap holds). PADP's strap is on the left, PADN's on the right. A ptap1 "
+             "strip under the Metal3 vss bus (RT1 in the hand CDL) ties the substrate: the one device.", "",
+             "## Measured (Magic extraction, ngspice)", "",
+             "| figure | what | " + " | ".join(corners) + " | unit |", "|---|---|" + "---|" * len(corners) + "---|"]
+    for k, what, unit in FIGS:
+        if k in figs:
+            lines.append(f"| `{k}` | {what} | " + " | ".join(f"{figs[k][c] * SCALE[unit]:.4g}" for c in corners)
+                         + f" | {unit} |")
+    lines += ["",
+              "- Corners: Magic's extraction styles carry the kit's wiring corners: tt the default, ss "
+              f"`{MAGIC_STYLE['ss']}` (high R, high C). No temperature: Magic's sheet and via values have no TC.",
+              "- Resistance: I = 1 mA forced from the core pin to the pair-port end (V / I). Magic makes the "
+              "two pin places of a net one port node; the bench splits it again (linkpad/sim/lvds_tap.py). "
+              "The pair-port end is the line's end at the left edge, and, from a mirrored copy, at the right "
+              "edge; r_padp / r_padn is the worse one. The receiver or driver abuts on the right.",
+              "- Capacitance: AC at 100 MHz on an extraction without the R network (Magic's extresist adds "
+              "every coupling capacitor to both nets' substrate C as well: RTimothyEdwards/magic#550), one "
+              "pad net driven, every other net at AC ground.",
+              "- Where the resistance goes (ss, from the node voltages of the extracted network): about a "
+              "third in the straps under the buses, a third in TopVia1 + TopVia2 + TopMetal2 (the 6 um gap "
+              "holds one row of five TopVia2 a net, at 2.2 ohm each in the hrhc style), the rest in the "
+              "pair-port line and the gap's Via2..Via4. In a 24 um slice the 2 ohm target is met at tt and "
+              "not at ss (UNMET.md); the same drawing 32 sites wide measured 2.05 ohm (PADP, worse end) at "
+              "ss, 40 sites 1.83 ohm.",
+              "",
+              f"Sign-off: kit DRC (recommended and --antenna rules) {meta['drc']} markers; LVS: the kit LVS "
+              f"against the hand CDL (the tie) and the named-net check (linkpad.verify.connect.run_named_nets: "
+              f"PADP, PADN each one net, the shields on the vss bus): {'match' if meta['lvs'] else 'MISMATCH'}; "
+              f"abutment with sg13g2_io cells: {meta.get('abut', 'n/a')} markers; equal to a kit cell: "
+              f"{meta.get('origin', 'n/a')}. Extraction: {meta['pex']}.", ""]
+    lines += targets.datasheet_section(n, figs)
+    lines += [f"Regenerate: `python -m linkpad.cli datasheet {n}` (or `make all`).", ""]
+    return "\n".join(lines)

@@ -45,6 +45,22 @@ suite fails if they differ from what is committed.
    shapes, the merged abutment run, named numbers, targets against UNMET.md).
    A target it misses must be written into UNMET.md with its measured value, or the suite fails.
 
+## The LVDS pair tap (linkpad_lvds_tap)
+
+A ring cell (24 um, family `lvds_tap`) that brings an LVDS pad pair from the ring's pair port up
+to the core edge, so a block can route the pair between two pads on chip (an on-chip loopback
+from a driver pad to a receiver pad) by docs/routing_rule.md. The pair port runs through it
+edge to edge: it sits between linkpad_lvds_term (left) and linkpad_lvds_rx or linkpad_lvds_tx
+(right), and the termination still lands on the pad nets. Each pad net rises on a Metal2 strap
+(Metal1 under it) beneath the ring buses to the bus gap at y 134..140, climbs a via stack to
+TopMetal2 there, and reaches the core edge as one of four TopMetal2 lines at the rule's width
+and TM2.b: vss shield, PADP, PADN, vss shield, mirror-symmetric with P and N swapped. The
+shields are tied to vss in the cell; the rule ties a shield at the driver end only, so the
+receiver-end tap's shield pins are left unrouted. Its nets other than the substrate tie carry
+no device, so its LVS is the kit LVS plus `linkpad.verify.connect.run_named_nets` (LVS =
+"kit+nets"): the kit LVS purges device-less nets and matched a cut shield. Figures and the
+one miss (R at ss) are in cells/linkpad_lvds_tap/DATASHEET.md.
+
 ## Tests (cheapest first)
 
 Rules and frame -> named numbers -> views -> primitives (one batch DRC) -> cells (DRC, LVS, PEX shared
