@@ -213,12 +213,12 @@ MACRO linkpad_lvds_tap
     LAYER Via1 ;
       RECT 0.000 0.000 24.000 180.000 ;
     LAYER TopMetal2 ;
-      RECT 1.600 135.640 11.000 138.360 ;
-      RECT 3.000 140.360 6.000 178.000 ;
-      RECT 8.000 138.360 11.000 178.000 ;
-      RECT 13.000 135.640 22.400 138.360 ;
-      RECT 13.000 138.360 16.000 178.000 ;
-      RECT 18.000 140.360 21.000 178.000 ;
+      RECT 1.000 135.640 11.000 158.000 ;
+      RECT 3.000 160.000 6.000 178.000 ;
+      RECT 8.000 158.000 11.000 178.000 ;
+      RECT 13.000 135.640 23.000 158.000 ;
+      RECT 13.000 158.000 16.000 178.000 ;
+      RECT 18.000 160.000 21.000 178.000 ;
   END
 END linkpad_lvds_tap
 

@@ -324,12 +324,14 @@ def datasheet(cell, p, figs, meta) -> str:
               "- Capacitance: AC at 100 MHz on an extraction without the R network (Magic's extresist adds "
               "every coupling capacitor to both nets' substrate C as well: RTimothyEdwards/magic#550), one "
               "pad net driven, every other net at AC ground.",
-              "- Where the resistance goes (ss, from the node voltages of the extracted network): about a "
-              "third in the straps under the buses, a third in TopVia1 + TopVia2 + TopMetal2 (the 6 um gap "
-              "holds one row of five TopVia2 a net, at 2.2 ohm each in the hrhc style), the rest in the "
-              "pair-port line and the gap's Via2..Via4. In a 24 um slice the 2 ohm target is met at tt and "
-              "not at ss (UNMET.md); the same drawing 32 sites wide measured 2.05 ohm (PADP, worse end) at "
-              "ss, 40 sites 1.83 ohm.",
+              "- Where the resistance goes: node voltages of the extracted network, PADP from the right-edge "
+              "end at ss (2.51 ohm when this drawing was measured): 0.64 ohm in the pair-port line (Metal3..Metal5 "
+              "alone where PADN's strap crosses its band) and into the strap, 0.78 in the strap under the buses "
+              "(Metal2 and Metal1, 10.1 um), 0.13 in the gap's Via2..Via4, 0.96 in TopVia1 + TopVia2 + TopMetal2 "
+              "(the 6 um gap holds one row of five TopVia2 a net, 2.2 ohm a cut in the hrhc style). The 2 ohm "
+              "target is met at tt and not at ss in a 24 um slice (UNMET.md); the same drawing 32 sites wide "
+              "measured 2.05 ohm at ss (PADP, worse end), 40 sites 1.83 ohm. Tried and not kept: PADN crossing "
+              "PADP's band on Metal1 alone (PADP's foot on Metal2 over the width): PADP 2.29 but PADN 2.57 ohm at ss.",
               "",
               f"Sign-off: kit DRC (recommended and --antenna rules) {meta['drc']} markers; LVS: the kit LVS "
               f"against the hand CDL (the tie) and the named-net check (linkpad.verify.connect.run_named_nets: "
