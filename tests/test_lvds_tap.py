@@ -292,7 +292,7 @@ def test_datasheet_holds_the_measured_figures():
     f = figs()
     for k, _, unit in fam.FIGS:
         for c in ("tt", "ss"):
-            assert f[k][c] * fam.SCALE[unit] == pytest.approx(rows[k][c], rel=1e-3), (k, c)
+            assert f[k][c] * fam.scale(unit) == pytest.approx(rows[k][c], rel=1e-3), (k, c)
 
 
 def test_datasheet_check_catches_a_changed_figure():

@@ -237,7 +237,11 @@ FIGS = (("r_padp", "PADP, pair port (worse end) to core pin", "ohm"),
         ("r_padn_left", "PADN from the left-edge end", "ohm"), ("r_padn_right", "PADN from the right-edge end", "ohm"),
         ("c_padp", "PADP to ground (all but PADN)", "fF"), ("c_padn", "PADN to ground (all but PADP)", "fF"),
         ("c_pn", "PADP to PADN", "fF"))
-SCALE = {"ohm": 1.0, "fF": 1e15}
+
+
+def scale(unit: str) -> float:
+    """Datasheet unit of a figure (the figures are SI)."""
+    return {"ohm": 1.0, "fF": 1e15}[unit]
 
 
 def table_numbers(md: str) -> dict:
@@ -284,7 +288,7 @@ def datasheet(cell, p, figs, meta) -> str:
              "that holds a bond pad); the block routes from this cell's core-edge pins instead.",
              "- At the core edge (y = {0:g}), TopMetal2, left to right: shield (vss), PADP, PADN, shield "
              "(vss), each {1:g} um wide at TM2.b = {2:g} um, centred and mirror-symmetric except that P "
-             "and N swap: placed mirrored (MX on a south side, or the other sides' orientations), the cell "
+             "and N swap: placed mirrored about its vertical axis, the cell "
              "presents shield, PADN, PADP, shield. Route the pair and its two shields straight on from "
              "these four pins, at the same widths and spaces.".format(f.height, p["layout"]["core_w"], rule("TM2.b")),
              "- The shields are tied to the ring's vss here (TopVia2 onto the TopMetal1 vss bus). The "
@@ -312,7 +316,7 @@ def datasheet(cell, p, figs, meta) -> str:
              "| figure | what | " + " | ".join(corners) + " | unit |", "|---|---|" + "---|" * len(corners) + "---|"]
     for k, what, unit in FIGS:
         if k in figs:
-            lines.append(f"| `{k}` | {what} | " + " | ".join(f"{figs[k][c] * SCALE[unit]:.4g}" for c in corners)
+            lines.append(f"| `{k}` | {what} | " + " | ".join(f"{figs[k][c] * scale(unit):.4g}" for c in corners)
                          + f" | {unit} |")
     lines += ["",
               "- Corners: Magic's extraction styles carry the kit's wiring corners: tt the default, ss "
