@@ -74,8 +74,9 @@ def _val(p, key):
 
 
 def gap(f=None) -> tuple[float, float]:
-    """(y0, y1): the first interval free of ring buses on every layer below TopMetal2 whose
-    TopMetal2 is free from a TM2.b above the highest TopMetal2 bus up to the core edge (LEF)."""
+    """(y0, y1): the first interval free of ring buses on every layer below TopMetal2 that holds
+    a TopMetal1 landing with a TopVia2 row and lies above every TopMetal2 bus (TopMetal2 free
+    from there to the core edge), from the LEF."""
     f = f or frame()
     low = RING_LAYERS[:-1]
     tm2_top = max(b.y1 for b in f.buses if b.layer == RING_LAYERS[-1])
@@ -83,7 +84,8 @@ def gap(f=None) -> tuple[float, float]:
     need = 2 * rule("TM1.b") + rule("TV2.a") + 2 * rule("TV2.c")   # a TopVia2 row in a TopMetal1 landing
     for a, b in zip(edges, edges[1:]):
         free = not any(bb.y0 < b and bb.y1 > a for bb in f.buses if bb.layer in low)
-        if free and b - a >= need - 1e-9 and b - rule("TM1.b") - rule("TM2.b") >= tm2_top + rule("TM2.b") - 1e-9 \
+        # the TopMetal2 over its TopMetal1 landing (TM1.b above a) keeps TM2.b from the TopMetal2 buses
+        if free and b - a >= need - 1e-9 and a + rule("TM1.b") >= tm2_top + rule("TM2.b") - 1e-9 \
                 and a > max(pair_port_y(f)["PADP"]):
             return a, b
     raise ValueError(f"{f.lef_path}: no gap between the ring buses below TopMetal2 for the tap's via stack")
