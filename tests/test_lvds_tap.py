@@ -7,7 +7,7 @@ tests/cases/linkpad_lvds_tap.toml.  Every check has a damaged copy run through t
 core pins 2 um wide (a parameter file with core_w = 2), core pins 1 um apart (DRC and the pin
 check), a shield cut from the vss bus and PADP cut at its TopVia2 (LVS: the kit LVS alone
 matches both, the named-net check does not), PADP's TopVia2 row thinned to one cut (its R
-check), extra metal on PADP (its C check), a bad parameter file (refused, naming file, key
+check), 18 um straps in a wider slice (the C check), a bad parameter file (refused, naming file, key
 and range)."""
 import re
 import tomllib
@@ -87,22 +87,6 @@ def move_right_pair(dx):
                 b = s.dbbox()
                 if b.top >= h - pin_h - 1e-6 and b.left >= w / 2:
                     s.transform(t)
-    return edit
-
-
-def add_plates(net_strap_x):
-    """Metal1 and Metal2 plates over the cell's width above the gap (clear of the tie strip),
-    joined to a strap's top at x (x0, x1): extra capacitance on that net."""
-    def edit(ly, top):
-        i = info()
-        w, (g0, g1), tie = i["width_um"], i["gap"], i["tie"]
-        x0, x1 = net_strap_x
-        sp = rule("Mn.f")
-        for lay in ("Metal1", "Metal2"):
-            li = ly.layer(*L(lay))
-            top.shapes(li).insert(kdb.DBox(x0, g1 - 2 * sp, x1, g1 + sp))           # tab onto the strap top
-            top.shapes(li).insert(kdb.DBox(1.6, g1, w - 1.6, tie[1] - sp))
-            top.shapes(li).insert(kdb.DBox(1.6, tie[3] + sp, w - 1.6, frame().height - 2 * sp))
     return edit
 
 
@@ -278,12 +262,17 @@ def test_damage_padp_one_topvia2_fails_its_resistance_check():
     assert miss == {"r_padp"}, f
 
 
-def test_damage_extra_metal_on_padp_fails_its_capacitance_check():
-    x0, _, x1, _ = info()["strap"]["PADP"]
-    g = damaged("padp_plates", add_plates((x0, x1)))
-    c = {k: {"tt": v} for k, v in capacitance(g, CELL, D / "padp_plates_meas", "tt").items()}
+def test_damage_wider_straps_fail_the_capacitance_check():
+    """A copy drawn with 18 um straps (in a 40-site slice, where they fit): the same bench and
+    ceiling check at tt must report c_padp and c_padn over the rule's 2 mm ceiling."""
+    p = fam.load(TOML)
+    p["cell"]["sites"], p["layout"]["strap_w"] = 40, 18.0
+    D.mkdir(parents=True, exist_ok=True)
+    g = D / "wide_straps.gds"
+    write_gds(fam.draw(p), g)
+    c = {k: {"tt": v} for k, v in capacitance(g, CELL, D / "wide_straps_meas", "tt").items()}
     miss = targets.missed_figures(CELL, c, {"tt"}, only={"c_padp", "c_padn", "c_pn"})
-    assert "c_padp" in miss and "c_padn" not in miss, c
+    assert {"c_padp", "c_padn"} <= miss, c
 
 
 # ---------------------------------------------------------------- datasheet
