@@ -12,7 +12,9 @@ edge at y = 0, the core edge at y = frame height):
     through: linkpad_lvds_term may abut its left edge, linkpad_lvds_rx (or linkpad_lvds_tx)
     its right edge, as they abut each other without it;
   - from each line a wide Metal2 strap (Metal1 under it, Via1-stitched over its length) runs
-    up under the ring buses, PADP's on the left, PADN's on the right (mirror images);
+    up under the ring buses, PADP's on the left, PADN's on the right (mirror images), with a
+    Metal2/Metal1 foot along its own line (Via2 over its length); PADN's strap crosses PADP's
+    line band as a neck `layout.cross_w` wide at its outer side, so PADP's foot runs on past it;
   - in the first gap between the ring buses on Metal3..TopMetal1 whose TopMetal2 is free up
     to the core edge (LEF: y 134..140 in kit 0.3.0), a via stack Metal2 -> TopMetal2 per net,
     its landings spaced from the buses by their wide-metal rules (Mn.f, TM1.b, TM2.b);
@@ -55,8 +57,9 @@ SCHEMA = {
     "cell": {"name": ("str",), "family": ("enum", (NAME,)), "sites": ("int", 10, 200)},
     # core_w: width of the four core-edge TopMetal2 lines (the routing rule's width: equals
     # tests/cases/shield_study.toml [point] width, tests/test_lvds_tap.py); strap_w: width of
-    # each Metal2 strap (Metal1 under it) from the pair port to the gap
-    "layout": {"core_w": ("num", 2.0, 5.0), "strap_w": ("num", 1.0, 20.0)},
+    # each Metal2 strap (Metal1 under it) from the pair port to the gap; cross_w: the strap's
+    # width where it crosses the other net's pair-port line band (PADN's, over PADP's line)
+    "layout": {"core_w": ("num", 2.0, 5.0), "strap_w": ("num", 1.0, 20.0), "cross_w": ("num", 1.0, 20.0)},
 }
 
 
@@ -136,6 +139,13 @@ def draw(p) -> Cell:
         _err(p, "layout.strap_w", f"the gap landings come closer than Mn.f; allowed <= "
              f"{(width - 2 * STRAP_EDGE - STRAP_SP) / 2:g}")
     ports = pair_port_y(f)
+    # the bands each strap crosses (the lines above its own) and its neck there, at its outer side
+    above = {n: [ports[o] for o in NETS if o != n and ports[o][0] > ports[n][0]] for n in NETS}
+    cw = lay["cross_w"]
+    if cw > sw + 1e-9:
+        _err(p, "layout.cross_w", f"allowed <= layout.strap_w ({sw:g})")
+    cross = {"PADP": (strap["PADP"][0], snap(strap["PADP"][0] + cw)),
+             "PADN": (snap(strap["PADN"][1] - cw), strap["PADN"][1])}
     # shields: vss, from the bottom of the TopMetal1 vss bus (their TopVia2 arrays' landing)
     # to the core edge
     vb = f.buses_of(SHIELD_NET, "TopMetal1")
@@ -152,26 +162,31 @@ def draw(p) -> Cell:
         top.port(n, PAIR_LAYERS[0], line)
         x0, x1 = strap[n]
         y0 = line.y0
-        # Metal2 strap from its pair-port line up into the gap; Metal1 under it, stitched
-        top.rect("Metal2", x0, y0, x1, land_m[1])
-        top.rect("Metal1", x0, y0, x1, land_m[1])
-        # a foot along the line (Metal2 and Metal1): Via2 over its length into the line, which
-        # it doubles, except where the other net's strap crosses the line's band (Mn.f / M1.f
-        # from that strap)
+        # Metal2 strap from its pair-port line up into the gap, Metal1 under it; across the
+        # bands of the lines above its own (nearer the buses) only a neck of layout.cross_w at
+        # the strap's outer side, so their feet run on past it (below)
+        nx0, nx1 = cross[n]
+        y2 = snap(max(b[1] for b in above[n]) + STRAP_SP) if above[n] else line.y1
+        for lay_ in ("Metal2", "Metal1"):
+            top.rect(lay_, x0, y2, x1, land_m[1])
+            if above[n]:
+                top.rect(lay_, nx0, line.y1, nx1, y2)
+        # a foot along the line (Metal2 and Metal1, Via1-stitched): Via2 over its length into
+        # the line, which it doubles, except where another net's neck crosses the line's band
+        # (Mn.f / M1.f from it)
         fx0, fx1 = STRAP_EDGE, snap(width - STRAP_EDGE)
         for o in NETS:
-            if o != n and ports[o][0] < line.y0:           # o's strap starts below this line
-                if strap[o][0] > x1:
-                    fx1 = snap(strap[o][0] - STRAP_SP)
+            if o != n and line.y0 in [b[0] for b in above[o]]:     # o's neck crosses this band
+                if cross[o][0] > x1:
+                    fx1 = snap(cross[o][0] - STRAP_SP)
                 else:
-                    fx0 = snap(strap[o][1] + STRAP_SP)
+                    fx0 = snap(cross[o][1] + STRAP_SP)
         foot = top.rect("Metal2", fx0, line.y0, fx1, line.y1)
         top.box("Metal1", foot)
         cut_array(top, "Via2", foot)
         cut_array(top, "Via1", foot)
-        # the strap's Metal1 stitched to its Metal2 over its length, above the foot's cuts
-        # (V1.b1 between the two arrays)
-        cut_array(top, "Via1", Box(x0, snap(line.y1 + rule("V1.b1")), x1, land_m[1]))
+        # the strap's Metal1 stitched to its Metal2 over its length, V1.b1 clear of the foot's cuts
+        cut_array(top, "Via1", Box(x0, snap(max(line.y1 + rule("V1.b1"), y2)), x1, land_m[1]))
         # the gap stack: Metal2..Metal5 on the wide landing, Metal5..TopMetal2 on TopMetal1's
         bm = Box(stackm[n][0], land_m[0], stackm[n][1], land_m[1])
         bt = Box(stackt[n][0], land_t[0], stackt[n][1], land_t[1])
@@ -308,7 +323,9 @@ def datasheet(cell, p, figs, meta) -> str:
              "obstruction (the lines and their landings); Metal1, Metal2 and Via1 are obstructed over the cell.",
              "", "## Inside", "",
              f"Each pair-port line takes a Metal2 strap {p['layout']['strap_w']:g} um wide (Metal1 under it, "
-             "Via1-stitched, and a Metal2/Metal1 foot along the line with Via2 over its length) up under the "
+             "Via1-stitched, and a Metal2/Metal1 foot along the line with Via2 over its length; PADN's narrows to "
+             f"{p['layout']['cross_w']:g} um at its outer side where it crosses PADP's line band, so PADP's foot "
+             "runs on past it) up under the "
              f"ring buses to the gap between them at y {info['gap'][0]:g}..{info['gap'][1]:g} (the LEF buses: "
              "the first gap on Metal3..TopMetal1 with TopMetal2 free above it), where a via stack Metal2 -> "
              "TopMetal2 sits (landings Mn.f from the buses on Metal2..Metal5, TM1.b on TopMetal1; one row "
@@ -331,13 +348,15 @@ def datasheet(cell, p, figs, meta) -> str:
               "every coupling capacitor to both nets' substrate C as well: RTimothyEdwards/magic#550), one "
               "pad net driven, every other net at AC ground.",
               "- Where the resistance goes: node voltages of the extracted network, PADP from the right-edge "
-              "end at ss (2.51 ohm when this drawing was measured): 0.64 ohm in the pair-port line (Metal3..Metal5 "
-              "alone where PADN's strap crosses its band) and into the strap, 0.78 in the strap under the buses "
-              "(Metal2 and Metal1, 10.1 um), 0.13 in the gap's Via2..Via4, 0.96 in TopVia1 + TopVia2 + TopMetal2 "
-              "(the 6 um gap holds one row of five TopVia2 a net, 2.2 ohm a cut in the hrhc style). The 2 ohm "
-              "target is met at tt and not at ss in a 24 um slice (UNMET.md); the same drawing 32 sites wide "
-              "measured 2.05 ohm at ss (PADP, worse end), 40 sites 1.83 ohm. Tried and not kept: PADN crossing "
-              "PADP's band on Metal1 alone (PADP's foot on Metal2 over the width): PADP 2.29 but PADN 2.57 ohm at ss.",
+              "end at ss (2.37 ohm when this drawing was measured): 0.50 ohm in the pair-port line (Metal3..Metal5 "
+              "alone over PADN's neck) and into the strap, 0.78 in the strap under the buses (Metal2 and Metal1, "
+              "10.1 um), 0.13 in the gap's Via2..Via4, 0.96 in TopVia1 + TopVia2 + TopMetal2 (the 6 um gap holds "
+              "one row of five TopVia2 a net, 2.2 ohm a cut in the hrhc style). The 2 ohm target is met at tt and "
+              "not at ss in a 24 um slice (UNMET.md). PADN's neck where it crosses PADP's line band (layout.cross_w) "
+              "trades the two nets at ss (PADP right end / PADN left end, ohm): full 10.1 um 2.51 / 2.28, 8 um "
+              "2.45 / 2.29, 6 um 2.40 / 2.34, 4 um 2.35 / 2.39; 5 um is drawn. The full-width version of this "
+              "drawing 32 sites wide measured 2.05 ohm at ss (PADP, worse end), 40 sites 1.83 ohm. Tried and not "
+              "kept: PADN crossing PADP's band on Metal1 alone: PADP 2.29 but PADN 2.57 ohm at ss.",
               "",
               f"Sign-off: kit DRC (recommended and --antenna rules) {meta['drc']} markers; LVS: the kit LVS "
               f"against the hand CDL (the tie) and the named-net check (linkpad.verify.connect.run_named_nets: "

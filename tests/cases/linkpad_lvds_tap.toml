@@ -10,6 +10,7 @@ sites = 24
 core_w = 3.0        # TopMetal2 width of the core-edge lines (shield, PADP, PADN, shield): the routing
                     # rule's width, tests/cases/shield_study.toml [point] width (checked by tests/test_lvds_tap.py)
 strap_w = 10.1      # Metal2 strap width (Metal1 under it), pair port to the gap: sets r_padp/r_padn
+cross_w = 5.0       # PADN's strap where it crosses PADP's pair-port line band: PADP's foot runs on past it
 
 # Figures on the Magic extraction (linkpad/sim/lvds_tap.py): tt = Magic's default wiring values,
 # ss = its 'ngspice(hrhc)' style (high R, high C); no temperature (Magic's values have no TC).
