@@ -159,3 +159,14 @@ def test_tap_pair_check_catches_a_gap():
     term | tap: each net in two pieces."""
     assert _pair_cells(TAP, "linkpad_lvds_rx", "tap_rx_gap", 0.5) == {"PADP": 2, "PADN": 2, "shorted": False}
     assert _term_tap_rx("term_tap_rx_gap", 0.5) == {"PADP": 2, "PADN": 2, "shorted": False}
+
+
+# The driver's pair port (linkpad_lvds_tx's left edge, as the receiver's) takes the tap on its
+# left: the demonstrator's on-chip loop starts there (blocks/lvds_demo, u_tap_dt | u_tx_data).
+def test_tap_joins_the_driver_pads_by_abutment():
+    assert _pair_cells(TAP, "linkpad_lvds_tx", "tap_tx") == {"PADP": 1, "PADN": 1, "shorted": False}
+
+
+def test_tap_driver_check_catches_a_gap():
+    """Damaged copy: the tap 0.5 um away from the driver (each net in two pieces)."""
+    assert _pair_cells(TAP, "linkpad_lvds_tx", "tap_tx_gap", 0.5) == {"PADP": 2, "PADN": 2, "shorted": False}

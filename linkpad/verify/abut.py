@@ -188,18 +188,19 @@ def pair_row(left_gds, left: str, right_gds, right: str, out_gds, gap: float = 0
 
 
 def pair_nets(gds, topcell: str, nets=("PADP", "PADN")) -> dict:
-    """{net: number of separate nets its pin texts land on} over Metal2..Metal5 and their vias
+    """{net: number of separate nets its pin texts land on} over Metal1..Metal5 and their vias
     (KLayout LayoutToNetlist): 1 each when the pair port joins the two cells, 2 when it does
-    not; plus 'shorted': True if two of the nets are one."""
+    not; plus 'shorted': True if two of the nets are one.  Metal1 counts: the driver's pad
+    exit fingers (Metal2, each with its pin text) are joined by a Metal1 collector."""
     from linkpad.pdk import METALS, VIAS, L
     ly = kdb.Layout()
     ly.read(str(gds))
     top = ly.cell(topcell)
     top.flatten(True)             # one circuit: probed nets compare by identity
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))
-    mets = {m: l2n.make_polygon_layer(ly.layer(*L(m)), m) for m in METALS[1:5]}
+    mets = {m: l2n.make_polygon_layer(ly.layer(*L(m)), m) for m in METALS[0:5]}
     names = list(mets)
-    for i, v in enumerate(VIAS[1:4]):
+    for i, v in enumerate(VIAS[0:4]):
         cut = l2n.make_polygon_layer(ly.layer(*L(v)), v)
         l2n.connect(mets[names[i]], cut)
         l2n.connect(cut, mets[names[i + 1]])
