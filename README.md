@@ -4,7 +4,9 @@ Pad-ring cells for IHP SG13G2, drawn by our own Python (gdstk) from one rule tab
 off with the kit's own decks: power-rail ESD clamps (capacitance-coupled and RC detectors, 1.2 V
 and 3.3 V), power pads and a bond pad of our own, ring fillers (2, 5, 10, 20, 50 um) and a ring
 corner of our own (a ring of linkpad cells holds no kit cell), and the LVDS set (driver, bias,
-100 ohm termination, receiver) with a PRBS demonstrator chip.
+100 ohm termination, receiver, and a pair tap that takes a pad pair to TopMetal2 at the core
+edge) with a PRBS demonstrator chip whose loop crosses on chip by the measured routing rule
+(docs/routing_rule.md).
 
 ## Two commands (fresh machine of the `chip` kind: EDA tools on PATH, kit in /opt/pdk)
 
@@ -21,8 +23,10 @@ The demonstrator chip's sign-off is its own session, `make demo` (blocks/lvds_de
 
 Other targets: `make demo` (blocks/lvds_demo: the one demonstrator chip holding every linkpad
 cell, clamps beside the power pads included; the PRBS loop, whole-chip DRC/LVS, STA, extracted
-loop rate; its sign-off figures against tests/cases/lvds_demo.toml), `make views|drc|lvs|pex CELL=<cell>`, `make shield` (issue 14: shield or space the LVDS pair;
-the rule and its figures in docs/routing_rule.md),
+loop rate, the on-chip pair checked against the routing rule; its sign-off figures against
+tests/cases/lvds_demo.toml), `make views|drc|lvs|pex CELL=<cell>`, `make shield` (issue 14:
+shield or space the LVDS pair; the rule and its figures in docs/routing_rule.md, its OpenROAD
+form blocks/lvds_demo/routing_rule.tcl),
 `make release VERSION=x.y` (refused while UNMET.md holds a row), `make clean`.
 Everything generated goes to `build/` (ignored): GDS, extraction, raw files, routed results.
 
@@ -35,7 +39,7 @@ Everything generated goes to `build/` (ignored): GDS, extraction, raw files, rou
 - `linkpad/draw/` primitives; `linkpad/families/` one module per cell family (registry)
 - `linkpad/netlist.py` the CDL reader; `linkpad/sim/ngspice.py` the one runner and corner table;
   `linkpad/sim/<family>.py` benches
-- `linkpad/verify/` DRC, LVS, PEX, abutment, originality, named-number check
+- `linkpad/verify/` DRC, LVS, PEX, abutment, originality, named-number check, the routed pair against the rule (`pair_rule.py`)
 - `linkpad/views/` LEF, Liberty; `linkpad/targets.py` targets and the audit of `UNMET.md`
 - `cells/<cell>/` hand CDL, committed LEF/Verilog/Liberty, DATASHEET.md
 - `tests/cases/<cell>.toml` each cell's parameters and target figures
