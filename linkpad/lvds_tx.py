@@ -77,8 +77,8 @@ ESD_Y = (4.0, 45.0)          # ESD rows placed against the LEF ring buses: the l
                              # (y >= 66) and its collector ring the iovss bus (y <= 60)
 BAR_H = 2.8                  # Metal3 bar, PADP diodes to its exit fingers (BAR_Y0 .. bus - Mn.f)
 BAR_Y0 = 3.6                 # Metal3 bar bottom: clear of the bond pad's Metal3 (ends at y 0) by > Mn.f
-PORT_LAND = 5.0              # a pair-port line's run over its pad's first exit finger: room for a
-                             # Via2 array (Vn.a, Vn.b1, Vn.c1), as the receiver's PORT_LAND
+PORT_LAND = 5.0              # Via2 array room (Vn.a, Vn.b1, Vn.c1): a pair-port line's run over its
+                             # pad's first exit finger, as the receiver's PORT_LAND
 COLLECT = (M2_SP, ROW_Y0 - M2_SP)   # Metal1 collector under the exit fingers: Mn.f-class margin
                              # from the die edge and from the first tracks (ROW_Y0)
 
