@@ -27,6 +27,6 @@ not listed here, or on a listed row that is met. No release is tagged while it h
 | linkpad_clamp_rc_lv | leak_hot_a | ff@125 | 2.72e-05 | <= 5.2e-06 A |
 | linkpad_lvds_tap | r_padp | ss | 2.367 | <= 2 ohm |
 | linkpad_lvds_tap | r_padn | ss | 2.361 | <= 2 ohm |
-| lvds_demo | sta_setup_slack_ns | ss | -0.432 | >= 0 ns |
-| lvds_demo | sta_rate_gbps | tt | 0.534 | >= 2 Gb/s |
-| lvds_demo | sta_rate_gbps | ss | 0.414 | >= 1.5 Gb/s |
+| lvds_demo | sta_setup_slack_ns | ss | -0.347 | >= 0 ns |
+| lvds_demo | sta_rate_gbps | tt | 0.55 | >= 2 Gb/s |
+| lvds_demo | sta_rate_gbps | ss | 0.426 | >= 1.5 Gb/s |

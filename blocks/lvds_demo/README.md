@@ -105,30 +105,49 @@ fails, a quoted value that disagrees with the run fails, a figure not measured f
 | `lvs_unmatched` (chip) | nets + devices + pins + subcircuits the top circuit's `.lvsdb` cross-reference leaves unmatched (`linkpad.verify.lvs.unmatched`) | <= 0 |
 | `lvs_cells_mismatched` (chip) | linkpad cells failing LVS out of the merged GDS, as a cell or clipped in place | <= 0 |
 | `sta_setup_slack_ns`, `sta_hold_slack_ns` (tt, ss) | OpenSTA on the routed core + SPEF, our Liberty, at `RATE_GBPS` (0.5) | >= 0 ns |
-| `sta_rate_gbps` (tt, ss) | the bit rate the routed core closes at, 1 / (period - WNS) (the core clock is the bit clock) | >= 2.0 tt, >= 1.5 ss |
-| `loop_max_rate_gbps` (tt, ss) | extracted loop (below), zero errors | >= 2.0 tt, >= 1.5 ss |
+| `sta_rate_gbps` (tt, ss) | the bit rate the routed core closes at: the lower of 1 / (period - slack) over the one-cycle paths and 1 / (period - slack / 2) over the two-cycle loop (the core clock is the bit clock) | >= 2.0 tt, >= 1.5 ss |
+| `loop_max_rate_gbps` (tt, ss) | the chip's extracted loop, on chip (below), zero errors | >= 2.0 tt, >= 1.5 ss |
+| `board_loop_max_rate_gbps` (tt, ss) | the same cells over package, bond wires and 10 cm of board line (below), zero errors | >= 2.0 tt, >= 1.5 ss |
+| `pair_offrule_boxes` (chip) | pair wires off the rule's layer or width, vias or router wiring on the pair's nets | <= 0 |
+| `pair_offrule_um` (chip) | pair length without its partner on one side and its shield on the other, each at the rule's space | <= 0 um |
+| `pair_shorts` (chip) | pair wires touching another net's wiring | <= 0 |
+| `shield_near_ties`, `shield_far_ties`, `shield_extra_ties` (chip) | shield lines landing on the driver-end tap's vss pins, on the receiver-end tap's, and on other ground wiring | >= 2, <= 0, <= 0 |
+| `pair_length_um` (chip) | the routed pair's length | 100 .. 2000 um (the rule's range) |
 
-## Status (2026-12-17, `make demo` on a clean clone of b13a08e, pinned: `taskset -c 6,7 make demo NUM_CORES=2`)
+## Status (2026-12-17: the on-chip loop, issue 14)
 
-The demo session (`make demo`, tests/test_demo_chip.py): 9 passed, 2613 s wall (43.6 min) on
-2 cores, of which the chip (`demo.py all`) took 1951 s. The host was busy: a fresh-clone
-`make all` and `make test` ran beside it on other cores. On 4bba8a1 with a quieter host it
-took 1501 s.
+The demo session (tests/test_demo_chip.py, what `make demo` runs) on the loopback branch at
+5718a68 (the tap merged; main at edc3280 differs from it only in docs and a comment), cores
+2-3 pinned, NUM_CORES=2, host shared with a `make test` and a `make all`: 9 passed, 1 failed,
+3174 s. The one failure was this file's UNMET.md quotes of the previous chip (STA below), now
+updated. The chip (`demo.py all`) took 1319 s of it.
 
 | step | result | seconds (wall) |
 |---|---|---|
-| rtl (5 cases) | lock and zero errors on PRBS-7 and PRBS-15; flips counted; the P/N swap reported | 1.7 |
-| flow | die 1170 um, 16 bond pads (linkpad_bondpad on every pad slot), every linkpad cell in the one ring, no stand-in, nothing borrowed; corners linkpad_corner (4), every gap filled exactly with linkpad fillers: no kit cell in the ring | 399 |
-| supply / pairs | every linkpad supply pin joined by abutment; both terminations against their receivers (gap 0) | 1.1 |
-| lvs_cells | every placed linkpad cell matches, both as a cell out of the merged GDS and in place | 1036 |
-| lvs_chip | **match** (kit deck, deep, 3869 instances, every cell's CDL present) | 66 |
-| sta | tt setup +0.108 / hold +0.142 ns; ss setup **-0.432** / hold +0.259 ns; closes at 0.529 / 0.411 Gb/s (the Liberty of linkpad_lvds_tx and _rx is read for the pad arcs) | 0.9 |
-| drc | **0 markers** (kit deck, recommended rules and antenna on, whole chip) | 440 |
-| chip total | | 1951 |
+| rtl (5 cases) | lock and zero errors on PRBS-7 and PRBS-15; flips on the on-chip pair counted; the P/N swap reported | 0.9 |
+| flow | die 1200 um, 14 bond pads (none on the loop driver), every linkpad cell in the one ring, no stand-in, nothing borrowed | 200 |
+| supply / pairs | every linkpad supply pin joined by abutment; term, taps against their neighbours (gap 0; the receiver-end tap mirrored) | 0.7 |
+| pair | by the rule: 0 boxes off the rule, 0 um unshielded or off-space, 0 shorts, shield tied twice at the driver's tap, 0 at the receiver's, 0 elsewhere; 276 um | 0.3 |
+| lvs_cells | every placed linkpad cell matches, as a cell out of the merged GDS and in place (both taps) | 654 |
+| lvs_chip | **match** (kit deck, deep) | 50 |
+| sta | tt setup +0.181 / hold +0.045 ns; ss setup **-0.347** / hold +0.258 ns; closes at 0.55 / 0.426 Gb/s. The loop alone: tt setup +1.471 / hold +0.045, ss +0.690 / +0.672 | 0.6 |
+| drc | **0 markers** (kit deck, recommended rules and antenna on, whole chip) | 408 |
 
-Figures in UNMET.md (block `lvds_demo`): `sta_setup_slack_ns` ss -0.432 and `sta_rate_gbps`
-0.534 / 0.414 (the quote is within its 2 %). Met: DRC (all markers and ours), whole-chip LVS,
-per-cell LVS, hold slack, and the loop rate at tt and ss.
+Figures in UNMET.md (block `lvds_demo`): `sta_setup_slack_ns` ss -0.347 and `sta_rate_gbps`
+0.55 / 0.426. Met: DRC, whole-chip LVS, per-cell LVS, hold slack, the pair by the rule, both
+loops at tt and ss.
+
+The first on-chip run drew the pair after PDN generation. A TopMetal2 strap from
+`connect_to_pads` (core ring to a filler's vss bus) then crossed it: both pair lines were
+shorted to VSS, the whole-chip LVS failed, and the pair check gave `pair_shorts` 2. Drawn
+before PDN, the pair keeps the grid off it.
+
+The loop's hold at tt is thin: +0.045 ns. At 0.5 Gb/s its delay (2.05 ns from the clock edge
+at tt, about 2.7 ns at ss) lies just past one bit at tt. A faster corner (ff, not signed off
+here) would bring it within one bit and fail the two-cycle hold. `HOLD_SLACK_MARGIN` 0.25 ns
+was tried: the flow's hold repair saw the loop above 0.25 ns at CTS, and the routed chip still
+left 0.043 ns. It was taken out. The robust fix is the 1:4 core under **Rate** below, whose
+slower core clock leaves the loop's latency well inside a window.
 
 DRC history: the first chip (before the pad exits, edge ties and antenna fixes) had 143
 markers; the 2026-12-16 runs went 136 (Pad.fR, Ant.e) -> 20 (Ant.e: gates on ring nets) ->
@@ -149,35 +168,45 @@ netlist from its layout, so the ring now holds our own corner and fillers, whose
 state the drawn tap area and perimeter, and the whole chip matches. The kit CDL's perimeters
 remain a finding for the kit.
 
-**Rate.** The core's clock is the bit clock. At 0.53 Gb/s (tt) and 0.41 Gb/s (ss) the core,
+**Rate.** The core's clock is the bit clock. At 0.55 Gb/s (tt) and 0.43 Gb/s (ss) the core,
 not the pads, limits the demonstrated rate. Reaching the cells' 1.5-2 Gb/s needs a 1:4 core:
-parallel PRBS and checker at a quarter of the rate, a 4:1 serialiser at the driver's A and a 1:4
-deserialiser at the receiver's Y. The worst path (tt, setup) is the data pad's: the rx_clk tree (0.38 ns), the
-PRBS flop (0.2 ns) and the driver's A -> PADP arc (1.12 ns, our Liberty) against the same clock
-edge with output delay 0. At 2 Gb/s (0.5 ns) no driver fits in that check; with the clock
-forwarded through a second driver (the same arc), the check becomes one of skew between the
-two pads, which is what a receiving chip sees.
+parallel PRBS and checker at a quarter of the rate, a 4:1 serialiser at the driver's A and a
+1:4 deserialiser at the receiver's Y. At ss the worst path is the status driver's: flop ->
+A -> PADP (our Liberty) against the same clock edge, with output delay 0 at its pads. The
+on-chip loop is a two-cycle path (SDC), which closes above 0.5 Gb/s at both corners.
 
-**Extracted loop** (`linkpad/sim/demo.py`): driver -> 1 pF pad -> 1 nH bond wire -> 2 pF
-board -> 10 cm LTRA 50 ohm legs -> the same back -> termination -> receiver. The bias cell
-feeds both. Each cell is its Magic extraction, with the kit ESD diodes of its hand CDL put
-back. Per corner it runs PRBS-7 (127 bits) at the target rate and one step (0.5 Gb/s) below:
+**Extracted loop** (`linkpad/sim/demo.py`). On chip (the chip's loop, `loop_max_rate_gbps`):
+driver -> linkpad_lvds_tap -> the rule's TopMetal2 pair with its shields -> tap ->
+termination -> receiver. The pair is the study's Magic line model of the rule's geometry
+(linkpad.sim.shield) at the study's chosen length, 1000 um. That is longer than the routed
+276 um, and a test holds the routed pair to no more than the modelled one. It carries the
+study's aggressor and 5 % P/G noise on the shield, so it is the rule's design case, not the
+quieter chip. Over a board (`board_loop_max_rate_gbps`): driver -> 1 pF pad -> 1 nH bond wire
+-> 2 pF board -> 10 cm LTRA 50 ohm legs -> the same back -> termination -> receiver. The bias
+cell feeds both. Each cell is its Magic extraction, with the kit ESD diodes of its hand CDL put
+back; the taps enter as their extraction, which is one node per net: their 1.6 ohm (tt) of
+strap resistance (cells/linkpad_lvds_tap/DATASHEET.md) is not in the loop. Per corner each
+loop runs PRBS-7 (127 bits) at the target rate and one step (0.5 Gb/s) below:
 
-| corner | rate Gb/s | errors / 127 | eye height at the pads mV | eye width UI | settled swing mV |
-|---|---|---|---|---|---|
-| tt | 1.5 | 0 | 409 | 0.87 | 329 |
-| tt | 2.0 (target) | 0 | 315 | 0.61 | 292 |
-| ss | 1.0 | 0 | 531 | 0.93 | 339 |
-| ss | 1.5 (target) | 0 | 364 | 0.85 | 334 |
+| loop | corner | rate Gb/s | errors / 127 | eye height at the pads mV | eye width UI | settled swing mV |
+|---|---|---|---|---|---|---|
+| on chip | tt | 1.5 | 0 | 655 | 0.97 | 337 |
+| on chip | tt | 2.0 (target) | 0 | 651 | 0.87 | 336 |
+| on chip | ss | 1.0 | 0 | 670 | 0.98 | 345 |
+| on chip | ss | 1.5 (target) | 0 | 668 | 0.94 | 348 |
+| board | tt | 1.5 | 0 | 412 | 0.87 | 330 |
+| board | tt | 2.0 (target) | 0 | 295 | 0.61 | 288 |
+| board | ss | 1.0 | 0 | 533 | 0.94 | 339 |
+| board | ss | 1.5 (target) | 0 | 365 | 0.84 | 334 |
 
-(`make demo` on clean clones of 558bd86, 4bba8a1 and b13a08e: the same figures.) `loop_max_rate_gbps`: tt > 2, ss > 1.5,
-both met. Before 558bd86 the receiver missed 6 of 127 bits at 2 Gb/s (tt) with the eye at its
-pads open (315 mV, 0.61 UI): a single 1 after two 0s (bit 62 of the PRBS-7) reaches the pads
-as a +0.14 V pulse about 200 ps wide (the 3 pF at each end of the line), which the old
-receiver (47 mV hysteresis, 730 ps delay) did not follow. The receiver now runs its input pairs
-at three times the current with 8 mV of hysteresis (cells/linkpad_lvds_rx/DATASHEET.md).
-Loop and cut-leg runs (with the cells' extraction): about 8 min of the demo session's pytest
-(the loop runs side by side, one core per corner).
+Both loops: tt > 2, ss > 1.5 Gb/s, met. The board loop's eye at 2 Gb/s (tt) is 295 mV; it was
+315 mV before the driver's pair port added 43 fF to its pads. The eight loop runs and the
+cut-leg run take about 12 min of the session on 2 cores.
 
-The cut-leg copy (one termination leg open) settles at about 1.04 V at the receiver's pads,
-outside the TIA-644 window, and is caught. The terminated loop settles at 0.33 V.
+The cut-leg copy (one termination leg open, on the on-chip loop) swings 3.2 V at the
+receiver's pads (an open end on chip: the driver's full rail) with 13 errors in 127 bits. It
+is far outside the TIA-644 window, and it is caught. The terminated loop settles at 0.34 V.
+Before 558bd86 the receiver missed 6 of 127 bits on the board loop at 2 Gb/s (tt) with its
+eye open. A single 1 after two 0s reached the pads as a 200 ps pulse, which the old receiver
+(47 mV hysteresis, 730 ps delay) did not follow. The receiver now runs its input pairs at
+three times the current with 8 mV of hysteresis (cells/linkpad_lvds_rx/DATASHEET.md).
