@@ -223,3 +223,22 @@ def pair_port(cell: Cell, net: str, x0: float, x1: float, f: PadFrame | None = N
     for lay in PAIR_LAYERS:
         cell.pin(lay, net, b)
     return b
+
+
+# ---------------------------------------------------------------- substrate tie under a bus
+def bus_tie(cell: Cell, net: str, layer: str, above: float, x0: float, x1: float, h: float,
+            f: PadFrame | None = None) -> tuple:
+    """A ptap1 strip h high from x0 to x1, centred in the first `layer` ring bus of `net` whose
+    lower edge is at or above y `above` (LEF frame); returns (the bus, the strip, its Metal1:
+    the caller joins it to the bus)."""
+    from linkpad.draw.tap import tap, tap_min_width
+    f = f or frame()
+    bus = [b for b in f.buses_of(net, layer) if b.y0 >= above - 1e-9]
+    if not bus:
+        raise ValueError(f"{f.lef_path}: no {layer} {net} bus at or above y {above:.2f} for the substrate tie")
+    bus = min(bus, key=lambda b: b.y0)
+    yc = snap((bus.y0 + bus.y1) / 2)
+    tb = Box(snap(x0), snap(yc - h / 2), snap(x1), snap(yc + h / 2))
+    if tb.h < tap_min_width():
+        raise ValueError(f"substrate tie {tb.h} um high, under the ptap1 minimum {tap_min_width()}")
+    return bus, tb, tap(cell, "p", tb)

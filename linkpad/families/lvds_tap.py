@@ -30,8 +30,7 @@ from __future__ import annotations
 
 from linkpad import params as P
 from linkpad.draw.core import Box, Cell, snap
-from linkpad.draw.ring import EDGE, PAIR_LAYERS, pair_port, pair_port_y, pin_depth, ring_slice
-from linkpad.draw.tap import tap, tap_min_width
+from linkpad.draw.ring import EDGE, PAIR_LAYERS, bus_tie, pair_port, pair_port_y, pin_depth, ring_slice
 from linkpad.draw.via import cut_array, stack
 from linkpad.pdk import RING_LAYERS, frame
 from linkpad.rules import rule
@@ -215,14 +214,7 @@ def draw(p) -> Cell:
         top.pin("TopMetal2", SHIELD_NET, pin)
         info["core"][k] = [sx0, f.height - pin_h, sx1, f.height]
     # substrate tie: ptap1 across the straps' span, centred in the Metal3 vss bus above the gap
-    bus = [b for b in f.buses_of(SHIELD_NET, PAIR_LAYERS[0]) if b.y0 >= g1 - 1e-9]
-    if not bus:
-        raise ValueError(f"{f.lef_path}: no {PAIR_LAYERS[0]} {SHIELD_NET} bus above the gap for the tie")
-    bus = min(bus, key=lambda b: b.y0)
-    yc = snap((bus.y0 + bus.y1) / 2)
-    tb = Box(STRAP_EDGE, snap(yc - TIE_H / 2), snap(width - STRAP_EDGE), snap(yc + TIE_H / 2))
-    assert tb.h >= tap_min_width()
-    m1 = tap(top, "p", tb)
+    _, tb, m1 = bus_tie(top, SHIELD_NET, PAIR_LAYERS[0], g1, STRAP_EDGE, width - STRAP_EDGE, TIE_H, f)
     stack(top, m1, "Metal1", PAIR_LAYERS[0])
     info["tie"] = [tb.x0, tb.y0, tb.x1, tb.y1]
     top.info = info

@@ -25,9 +25,8 @@ from __future__ import annotations
 from linkpad import params as P
 from linkpad.draw import res
 from linkpad.draw.core import Box, Cell, snap, snap_up
-from linkpad.draw.ring import (EDGE, PAIR_SP, drop, pad_strip_y1, pair_port, pair_port_y, pin_depth,
+from linkpad.draw.ring import (EDGE, PAIR_SP, bus_tie, drop, pad_strip_y1, pair_port, pair_port_y, pin_depth,
                                pin_row_y0, ring_slice)
-from linkpad.draw.tap import tap, tap_min_width
 from linkpad.draw.via import V1_LANDING, cut_array
 from linkpad.pdk import frame
 from linkpad.rules import rule
@@ -132,14 +131,7 @@ def draw(p) -> Cell:
         risers[n] = b
     # substrate tie under the first iovss bus above the bodies, into the bus through the two
     # lanes beside the CT riser (Metal2) that crosses it
-    bus = [b for b in f.buses_of("iovss", "Metal3") if b.y0 >= y_top + PAIR_SP]
-    if not bus:
-        raise ValueError(f"no iovss Metal3 bus above the bodies (y {y_top:.2f})")
-    bus = min(bus, key=lambda b: b.y0)
-    yc = snap((bus.y0 + bus.y1) / 2)
-    tb = Box(EDGE, snap(yc - TIE_H / 2), snap(width - EDGE), snap(yc + TIE_H / 2))
-    assert tb.h >= tap_min_width()
-    m1 = tap(top, "p", tb)
+    bus, _, m1 = bus_tie(top, "iovss", "Metal3", y_top + PAIR_SP, EDGE, width - EDGE, TIE_H, f)
     for sx0, sx1 in ((m1.x0, EDGE + TIE_LANE), (width - EDGE - TIE_LANE, m1.x1)):    # the lanes
         cut_array(top, "Via1", Box(sx0, m1.y0, sx1, m1.y1), rule("V1.c1"))
         drop(top, "iovss", sx0, sx1, f=f, ylim=(bus.y0, bus.y1))

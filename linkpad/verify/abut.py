@@ -7,6 +7,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from linkpad.pdk import IO_GDS, frame, kit_path
+from linkpad.verify.connect import metal_l2n
 
 GAP_Y = 40.0     # between arrangement rows (um): rows do not interact
 
@@ -135,7 +136,7 @@ def untied_strips(gds, topcell: str) -> list[str]:
     is on no Metal3 ring bus of its net (the LEF frame's buses, probed inside the same
     filler): ['<filler inst x>:<net>@<y>', ...]; empty when all are tied.
     Connectivity by KLayout's LayoutToNetlist over Metal1..Metal3 and Via1..Via2."""
-    from linkpad.pdk import METALS, VIAS, L, RING_NETS
+    from linkpad.pdk import METALS, L, RING_NETS
     ly = kdb.Layout()
     ly.read(str(gds))
     top = ly.cell(topcell)
@@ -143,14 +144,7 @@ def untied_strips(gds, topcell: str) -> list[str]:
     texts = [(n, t, xc, [(s.text_string, s.text_pos) for s in ly.cell(n).shapes(ly.layer(*L("Metal1.text"))).each()
                          if s.is_text()]) for n, t, xc in insts if n == TIE_FILLER]
     top.flatten(True)             # one circuit: probed nets compare by identity
-    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))
-    mets = [l2n.make_polygon_layer(ly.layer(*L(m)), m) for m in METALS[:3]]
-    vias = [l2n.make_polygon_layer(ly.layer(*L(v)), v) for v in VIAS[:2]]
-    for i, v in enumerate(vias):
-        l2n.connect(mets[i], v)
-        l2n.connect(v, mets[i + 1])
-    for m in mets:
-        l2n.connect(m)
+    l2n, mets = metal_l2n(ly, top, 3)
     l2n.extract_netlist()
     f = frame()
     out, seen = [], 0
@@ -192,20 +186,13 @@ def pair_nets(gds, topcell: str, nets=("PADP", "PADN")) -> dict:
     (KLayout LayoutToNetlist): 1 each when the pair port joins the two cells, 2 when it does
     not; plus 'shorted': True if two of the nets are one.  Metal1 counts: the driver's pad
     exit fingers (Metal2, each with its pin text) are joined by a Metal1 collector."""
-    from linkpad.pdk import METALS, VIAS, L
+    from linkpad.pdk import METALS, L
     ly = kdb.Layout()
     ly.read(str(gds))
     top = ly.cell(topcell)
     top.flatten(True)             # one circuit: probed nets compare by identity
-    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))
-    mets = {m: l2n.make_polygon_layer(ly.layer(*L(m)), m) for m in METALS[0:5]}
-    names = list(mets)
-    for i, v in enumerate(VIAS[0:4]):
-        cut = l2n.make_polygon_layer(ly.layer(*L(v)), v)
-        l2n.connect(mets[names[i]], cut)
-        l2n.connect(cut, mets[names[i + 1]])
-    for m in mets.values():
-        l2n.connect(m)
+    l2n, regs = metal_l2n(ly, top, 5)
+    mets = dict(zip(METALS, regs))
     l2n.extract_netlist()
     found = {n: set() for n in nets}
     for m, reg in mets.items():

@@ -37,22 +37,35 @@ def _text_layer(name: str):
         return None
 
 
-def run_connectivity(gds, topcell: str | None = None) -> ConnectResult:
-    t = time.time()
+def metal_l2n(ly, top, metals: int = len(METALS)):
+    """KLayout LayoutToNetlist of `top` over the first `metals` of Metal1..TopMetal2, joined
+    through the drawn vias between them: (l2n, [metal region ...]), not yet extracted."""
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))
+    mets = [l2n.make_polygon_layer(ly.layer(*L(m)), m) for m in METALS[:metals]]
+    vias = [l2n.make_polygon_layer(ly.layer(*L(v)), v) for v in VIAS[:metals - 1]]
+    for i, v in enumerate(vias):
+        l2n.connect(mets[i], v)
+        l2n.connect(v, mets[i + 1])
+    for reg in mets:
+        l2n.connect(reg)
+    return l2n, mets
+
+
+def _read_top(gds, topcell):
     ly = kdb.Layout()
     ly.read(str(Path(gds)))
     top = ly.cell(topcell) if topcell else ly.top_cells()[0]
     if top is None:
         raise KeyError(f"{gds}: no cell {topcell}")
-    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))
-    mets = [l2n.make_polygon_layer(ly.layer(*L(m)), m) for m in METALS]
-    vias = [l2n.make_polygon_layer(ly.layer(*L(v)), v) for v in VIAS]
-    for i, v in enumerate(vias):
-        l2n.connect(mets[i], v)
-        l2n.connect(v, mets[i + 1])
+    return ly, top
+
+
+def run_connectivity(gds, topcell: str | None = None) -> ConnectResult:
+    t = time.time()
+    ly, top = _read_top(gds, topcell)
+    l2n, mets = metal_l2n(ly, top)
     texts = {}
     for m, reg in zip(METALS, mets):
-        l2n.connect(reg)
         tl = _text_layer(m)
         if tl is not None:
             texts[m] = l2n.make_text_layer(ly.layer(*tl), m + "_text")
@@ -95,19 +108,8 @@ def run_named_nets(gds, topcell: str | None = None) -> ConnectResult:
     in the ring): each of its texts must land on a piece that holds one of its ring buses
     (pdk.frame(), probed at the middle of the cell's prBoundary)."""
     t = time.time()
-    ly = kdb.Layout()
-    ly.read(str(Path(gds)))
-    top = ly.cell(topcell) if topcell else ly.top_cells()[0]
-    if top is None:
-        raise KeyError(f"{gds}: no cell {topcell}")
-    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))
-    mets = [l2n.make_polygon_layer(ly.layer(*L(m)), m) for m in METALS]
-    vias = [l2n.make_polygon_layer(ly.layer(*L(v)), v) for v in VIAS]
-    for i, v in enumerate(vias):
-        l2n.connect(mets[i], v)
-        l2n.connect(v, mets[i + 1])
-    for reg in mets:
-        l2n.connect(reg)
+    ly, top = _read_top(gds, topcell)
+    l2n, mets = metal_l2n(ly, top)
     l2n.extract_netlist()
     circ = l2n.netlist().circuit_by_name(top.name)
     nets = [n for n in (circ.each_net() if circ else [])
