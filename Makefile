@@ -50,5 +50,5 @@ shield: install                    ## issue 14: shield or space the LVDS pair (l
 
 .PHONY: demo
 demo: install                      ## LVDS demonstrator chip (blocks/lvds_demo): ORFS flow, whole-chip DRC/LVS, STA, extracted loop,
-	                                   ## audited against tests/cases/lvds_demo.toml and UNMET.md (its own pytest session: 25-32 min on 2 cores)
+	                                   ## audited against tests/cases/lvds_demo.toml and UNMET.md (its own pytest session: 25-58 min on 2 cores, docs/ci-report.md)
 	cd tests && NUM_CORES=$${NUM_CORES:-2} ../$(PY) -m pytest -q test_demo_chip.py

@@ -6,8 +6,8 @@ damaged copy with the loop driver's P and N swapped at the cell's pins reported 
 polarity error. The PRBS generator is checked against its polynomial.
 
 Chip: tests/test_demo_chip.py (run by `make demo`, not by `make test`: the chip's flow,
-whole-chip sign-off and loop take 25-32 min on 2 cores, `make test` 27-35 min: together at or
-over the 60-min CI budget; see blocks/lvds_demo/README.md).
+whole-chip sign-off and loops take 25-58 min on 2 cores, `make test` 27-47 min: together over
+the 60-min CI budget; see blocks/lvds_demo/README.md).
 (`demo.py all`, the ORFS flow and sign-off, ONE run per session): every linkpad cell
 in the one ring (LVDS cells, power pads, the four clamps beside them, our bond pad), no
 stand-in and no borrowed view; every supply pin joined by abutment; each linkpad cell

@@ -1,7 +1,8 @@
 """The LVDS demonstrator chip (blocks/lvds_demo): ORFS flow, whole-chip DRC/LVS, STA and the
 extracted loop, audited against tests/cases/lvds_demo.toml and UNMET.md.  Run by `make demo`
-(its own pytest session): 25-32 min on 2 cores (three runs, 2026-12-16/17), and `make test`
-27-35 min there (docs/ci-report.md): together at or over the 60-min CI budget (blocks/lvds_demo/README.md).  See tests/test_demo.py for the fast logic checks."""
+(its own pytest session): 25-58 min on 2 cores (the on-chip loop's chip and its eight loop
+runs: 58 min on a shared host, 2026-12-17), and `make test` 27-47 min there (docs/ci-report.md):
+together over the 60-min CI budget (blocks/lvds_demo/README.md).  See tests/test_demo.py for the fast logic checks."""
 import json
 import shutil
 import os

@@ -116,22 +116,21 @@ fails, a quoted value that disagrees with the run fails, a figure not measured f
 
 ## Status (2026-12-17: the on-chip loop, issue 14)
 
-The demo session (tests/test_demo_chip.py, what `make demo` runs) on the loopback branch at
-5718a68 (the tap merged; main at edc3280 differs from it only in docs and a comment), cores
-2-3 pinned, NUM_CORES=2, host shared with a `make test` and a `make all`: 9 passed, 1 failed,
-3174 s. The one failure was this file's UNMET.md quotes of the previous chip (STA below), now
-updated. The chip (`demo.py all`) took 1319 s of it.
+`make demo` on a clean clone of a95d23f, pinned (`taskset -c 2,3 make demo NUM_CORES=2`):
+10 passed, 3498 s wall (58 min) with the venv install. The host was shared with two
+`make test` runs on other cores. The chip (`demo.py all`) took 1564 s of it. Every figure below
+is the same as in the first on-chip session (the loopback branch at 5718a68).
 
 | step | result | seconds (wall) |
 |---|---|---|
-| rtl (5 cases) | lock and zero errors on PRBS-7 and PRBS-15; flips on the on-chip pair counted; the P/N swap reported | 0.9 |
-| flow | die 1200 um, 14 bond pads (none on the loop driver), every linkpad cell in the one ring, no stand-in, nothing borrowed | 200 |
-| supply / pairs | every linkpad supply pin joined by abutment; term, taps against their neighbours (gap 0; the receiver-end tap mirrored) | 0.7 |
-| pair | by the rule: 0 boxes off the rule, 0 um unshielded or off-space, 0 shorts, shield tied twice at the driver's tap, 0 at the receiver's, 0 elsewhere; 276 um | 0.3 |
-| lvs_cells | every placed linkpad cell matches, as a cell out of the merged GDS and in place (both taps) | 654 |
-| lvs_chip | **match** (kit deck, deep) | 50 |
-| sta | tt setup +0.181 / hold +0.045 ns; ss setup **-0.347** / hold +0.258 ns; closes at 0.55 / 0.426 Gb/s. The loop alone: tt setup +1.471 / hold +0.045, ss +0.690 / +0.672 | 0.6 |
-| drc | **0 markers** (kit deck, recommended rules and antenna on, whole chip) | 408 |
+| rtl (5 cases) | lock and zero errors on PRBS-7 and PRBS-15; flips on the on-chip pair counted; the P/N swap reported | 0.8 |
+| flow | die 1200 um, 14 bond pads (none on the loop driver), every linkpad cell in the one ring, no stand-in, nothing borrowed | 169 |
+| supply / pairs | every linkpad supply pin joined by abutment; term, taps against their neighbours (gap 0; the receiver-end tap mirrored) | 0.4 |
+| pair | by the rule: 0 boxes off the rule, 0 um unshielded or off-space, 0 shorts, shield tied twice at the driver's tap, 0 at the receiver's, 0 elsewhere; 276 um | 0.2 |
+| lvs_cells | every placed linkpad cell matches, as a cell out of the merged GDS and in place (both taps) | 834 |
+| lvs_chip | **match** (kit deck, deep) | 69 |
+| sta | tt setup +0.181 / hold +0.045 ns; ss setup **-0.347** / hold +0.258 ns; closes at 0.55 / 0.426 Gb/s. The loop alone: tt setup +1.471 / hold +0.045, ss +0.690 / +0.672 | 0.7 |
+| drc | **0 markers** (kit deck, recommended rules and antenna on, whole chip) | 487 |
 
 Figures in UNMET.md (block `lvds_demo`): `sta_setup_slack_ns` ss -0.347 and `sta_rate_gbps`
 0.55 / 0.426. Met: DRC, whole-chip LVS, per-cell LVS, hold slack, the pair by the rule, both
