@@ -6,6 +6,9 @@
 
 | date | commit | tests | verdict | wall (2 cores) |
 |---|---|---|---|---|
+| 2026-12-17 | 675c484 | 476 | all passed | 2764 s (46.1 min; pytest 2737 s, 5451 s summed over the 2 workers; cores 4,5; host loaded, see below) |
+| 2026-12-17 | a95d23f | 476 | all passed | 2799 s (46.7 min; pytest 2744 s, 5463 s summed; cores 0,1; host loaded) |
+| 2026-12-17 | 5718a68 | 476 | 475 passed, 1 failed (test_numbers: a constant's rule named on the next comment line; fixed in edc3280) | 2210 s (36.8 min; cores 6,7) |
 | 2026-12-17 | b13a08e | 430 | all passed | 2877 s (48.0 min; pytest 2845 s, 5660 s summed over the 2 workers; host loaded, see below) |
 | 2026-12-17 | cf182c6 | 430 | all passed | 2228 s (37.1 min; pytest 2207 s, 4386 s summed; host loaded) |
 | 2026-12-17 | 4bba8a1 | 428 | all passed | 1611 s (26.9 min; pytest 1597 s, 3182 s summed over the 2 workers) |
@@ -13,8 +16,12 @@
 | 2026-12-16 | 3266325 | 425 | all passed | 2117 s (35.3 min; pytest 2103 s, 4189 s summed over the 2 workers) |
 | 2026-12-16 | 954a3ec | 364 | all passed | 1411 s (23.5 min) |
 
-Inside the mission's budget (60 min on 2 cores), with 12 min to spare on the last run; CI's
-hard stop is 120 min. The venv install is part of the figure (a clean clone has none). The two
+Inside the mission's budget (60 min on 2 cores), with 14 min to spare on the last run; CI's
+hard stop is 120 min. The 476 tests of 2026-12-17's last runs are the 430 before plus the pair
+tap (its family, named-net LVS, abutment and targets), the routing rule's OpenROAD form
+(tests/test_pair_rule.py) and the tap | driver abutment. The runs of a95d23f and 675c484
+overlapped each other and a `make demo` (cores 2,3), each on its own two cores. The run of
+5718a68 shared the host with the demonstrator's session and a cell `make all`. The venv install is part of the figure (a clean clone has none). The two
 runs of 2026-12-17 shared the host with a fresh-clone `make all` (cores 0-3), `make demo`
 (cores 6,7) and cell re-measures (cores 2,3). Their two cores were their own, but the
 figures are 1.4-1.8x the quiet-host run of 4bba8a1 (1611 s), and the slowest tests below
@@ -28,6 +35,15 @@ Commit 3266325 at `-n 4` (`taskset -c 4-7 bash .ci/run`, as a host with more cor
 extraction and measurement once per run under a file lock (tests/test_cache.py), and tests
 without a group of their own run in their module's group. (The CI run on record before this
 failed at `-n 8` when two workers ran the demo's logic cases into one folder.)
+
+Slowest tests in the 675c484 run: test_lvds_tx.py::test_pad_capacitance_measured 871 s,
+test_abutment.py::test_abutment_with_kit_io_cells[linkpad_clamp_cc_hv] 855 s,
+test_pads.py::test_pad_drc_antenna_clean_with_bondpad[linkpad_pad_vdd] 522 s,
+test_targets.py::test_figures_met_or_listed[linkpad_lvds_rx] 333 s,
+test_lvds_rx.py::test_drc_catches_a_spacing_cut 267 s.
+
+`make demo` (its own session, not in CI) on a clean clone of a95d23f, `taskset -c 2,3 make demo
+NUM_CORES=2`: 10 passed, 3498 s (the chip 1564 s, the rest the on-chip and board loops).
 
 Slowest tests in the b13a08e run (seconds on one worker, waits for a shared result included):
 
