@@ -141,8 +141,9 @@ The first on-chip run drew the pair after PDN generation. A TopMetal2 strap from
 shorted to VSS, the whole-chip LVS failed, and the pair check gave `pair_shorts` 2. Drawn
 before PDN, the pair keeps the grid off it.
 
-The loop's hold at tt is thin: +0.045 ns. At 0.5 Gb/s its delay (2.05 ns from the clock edge
-at tt, about 2.7 ns at ss) lies just past one bit at tt. A faster corner (ff, not signed off
+The loop's hold at tt is thin: +0.045 ns. At 0.5 Gb/s its shortest delay from the launching
+flop's clock (2.05 ns at tt, 2.67 ns at ss; STA logs of the a95d23f run) lies just past one bit
+at tt. A faster corner (ff, not signed off
 here) would bring it within one bit and fail the two-cycle hold. `HOLD_SLACK_MARGIN` 0.25 ns
 was tried: the flow's hold repair saw the loop above 0.25 ns at CTS, and the routed chip still
 left 0.043 ns. It was taken out. The robust fix is the 1:4 core under **Rate** below, whose
@@ -199,8 +200,9 @@ loop runs PRBS-7 (127 bits) at the target rate and one step (0.5 Gb/s) below:
 | board | ss | 1.5 (target) | 0 | 365 | 0.84 | 334 |
 
 Both loops: tt > 2, ss > 1.5 Gb/s, met. The board loop's eye at 2 Gb/s (tt) is 295 mV; it was
-315 mV before the driver's pair port added 43 fF to its pads. The eight loop runs and the
-cut-leg run take about 12 min of the session on 2 cores.
+315 mV before the driver's pair port added 43 fF to its pads. The session's 3498 s less the
+chip's 1564 s (1934 s) hold the venv install, the cells' extraction, the eight loop runs and
+the cut-leg run; the loop runs were not timed apart.
 
 The cut-leg copy (one termination leg open, on the on-chip loop) swings 3.2 V at the
 receiver's pads (an open end on chip: the driver's full rail) with 13 errors in 127 bits. It
