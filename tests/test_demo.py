@@ -139,3 +139,15 @@ def test_closing_rate_counts_the_loop_as_two_cycles():
     assert abs(f - 1 / 1.9) < 1e-9, f
     damaged = demo.fmax_ghz({"WNS_MAX": g["WNS_MAX"]}, 2.0)
     assert abs(damaged - 1 / 1.8) < 1e-9 and abs(damaged - f) > 0.02
+
+
+def test_loop_pair_check_catches_a_longer_route_and_another_layer():
+    """demo.loop_covers_pair, as test_demo_chip applies it to the chip's run: the loop bench's
+    pair (the rule's 1000 um) covers the routed 276 um; damaged copies: a routed pair longer than
+    the model, and a model on another layer, are each reported."""
+    import demo
+    rule = {"layer": "TopMetal2", "width": 3.0}
+    loop_pair = {"layer": "TopMetal2", "width_um": 3.0, "length_um": 1000.0}
+    assert demo.loop_covers_pair(loop_pair, {"rule": rule, "pair_length_um": 276.0}) == []
+    assert demo.loop_covers_pair(loop_pair, {"rule": rule, "pair_length_um": 1200.0})
+    assert demo.loop_covers_pair(dict(loop_pair, layer="Metal5"), {"rule": rule, "pair_length_um": 276.0})

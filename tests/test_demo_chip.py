@@ -169,10 +169,10 @@ def test_demo_loop_rate_met_or_listed(loop):
 def test_demo_loop_models_at_least_the_routed_pair(loop, demo_chip):
     """The on-chip loop is simulated with the rule's pair at the study's chosen length; the
     pair the chip routes must be no longer (else the loop's figure would flatter the chip)."""
+    import demo
     loopbench, m = loop
     rc, res = demo_chip
-    assert m["pair"]["layer"] == res["pair"]["rule"]["layer"] and m["pair"]["width_um"] == res["pair"]["rule"]["width"]
-    assert 0 < res["pair"]["pair_length_um"] <= m["pair"]["length_um"], (res["pair"], m["pair"])
+    assert demo.loop_covers_pair(m["pair"], res["pair"]) == [], (res["pair"], m["pair"])   # damaged copies: test_demo.py
 
 
 @pytest.mark.xdist_group("demo")

@@ -427,6 +427,19 @@ def pair_route_tcl() -> Path:
     return tcl
 
 
+def loop_covers_pair(loop_pair: dict, chip_pair: dict) -> list[str]:
+    """Problems with the loop bench's pair (linkpad.sim.demo.measure's 'pair') as a model of
+    the chip's routed pair (results' 'pair'): same layer and width, and no shorter."""
+    bad = []
+    rule = chip_pair["rule"]
+    if loop_pair["layer"] != rule["layer"] or loop_pair["width_um"] != rule["width"]:
+        bad.append(f"loop models {loop_pair['layer']} {loop_pair['width_um']} um, the chip routes "
+                   f"{rule['layer']} {rule['width']} um")
+    if not 0 < chip_pair["pair_length_um"] <= loop_pair["length_um"]:
+        bad.append(f"routed pair {chip_pair['pair_length_um']} um, the loop models {loop_pair['length_um']} um")
+    return bad
+
+
 def step_pair(res):
     """The routed pair read back from the final database and measured against the rule
     (linkpad/verify/pair_rule.py)."""
