@@ -110,22 +110,9 @@ def write_lef(gds_cell: gdstk.Cell, width: float, signals: dict | None = None,
 def _m2_obs_below_pins(gds_cell, width, m2_pins) -> list[str]:
     """Metal2 obstruction that leaves the signal pins reachable: the whole cell below the
     lowest Metal2 signal pin, and above it every drawn Metal2 shape except the pins."""
-    import klayout.db as kdb
     floor = min(p[3] for p in m2_pins)
-    dbu = 0.001
-    lay = L("Metal2")
-    drawn = kdb.Region()
-    for poly in gds_cell.get_polygons(layer=lay[0], datatype=lay[1]):
-        drawn.insert(kdb.DPolygon([kdb.DPoint(x, y) for x, y in poly.points]).to_itype(dbu))
-    pin_reg = kdb.Region()
-    for _n, _l, x0, y0, x1, y1 in m2_pins:
-        pin_reg.insert(kdb.DBox(x0, y0, x1, y1).to_itype(dbu))
-    above = (drawn & kdb.Region(kdb.DBox(0, floor, width, 1e4).to_itype(dbu))) - pin_reg
-    out = [f"      RECT 0.000 0.000 {width:.3f} {floor:.3f} ;"]
-    for b in sorted((t.bbox().to_dtype(dbu) for t in above.merged().decompose_trapezoids_to_region().each()),
-                    key=lambda b: (b.left, b.bottom)):
-        out.append(f"      RECT {b.left:.3f} {b.bottom:.3f} {b.right:.3f} {b.top:.3f} ;")
-    return out
+    return ([f"      RECT 0.000 0.000 {width:.3f} {floor:.3f} ;"]
+            + _drawn_less_pins(gds_cell, "Metal2", m2_pins, clip=(0, floor, width, 1e4)))
 
 
 def supply_only_verilog(name: str, nets, what: str) -> str:
@@ -140,14 +127,22 @@ def supply_only_verilog(name: str, nets, what: str) -> str:
 def _obs_drawn(gds_cell, layer_pins, layer) -> list[str]:
     """Obstruction on `layer`: every drawn shape of it less the pin shapes on it (ring buses,
     core-edge pins), as rectangles."""
+    return _drawn_less_pins(gds_cell, layer, layer_pins)
+
+
+def _drawn_less_pins(gds_cell, layer, pins, clip=None) -> list[str]:
+    """RECT lines of the drawn shapes on `layer` (within `clip` = (x0, y0, x1, y1) um, if given)
+    less the `pins` rectangles, merged and cut into rectangles, in (left, bottom) order."""
     import klayout.db as kdb
     dbu = 0.001
     lay = L(layer)
     drawn = kdb.Region()
     for poly in gds_cell.get_polygons(layer=lay[0], datatype=lay[1]):
         drawn.insert(kdb.DPolygon([kdb.DPoint(x, y) for x, y in poly.points]).to_itype(dbu))
+    if clip is not None:
+        drawn = drawn & kdb.Region(kdb.DBox(*clip).to_itype(dbu))
     pin_reg = kdb.Region()
-    for _n, _l, x0, y0, x1, y1 in layer_pins:
+    for _n, _l, x0, y0, x1, y1 in pins:
         pin_reg.insert(kdb.DBox(x0, y0, x1, y1).to_itype(dbu))
     rest = (drawn - pin_reg).merged()
     return [f"      RECT {b.left:.3f} {b.bottom:.3f} {b.right:.3f} {b.top:.3f} ;"
