@@ -151,3 +151,17 @@ def test_loop_pair_check_catches_a_longer_route_and_another_layer():
     assert demo.loop_covers_pair(loop_pair, {"rule": rule, "pair_length_um": 276.0}) == []
     assert demo.loop_covers_pair(loop_pair, {"rule": rule, "pair_length_um": 1200.0})
     assert demo.loop_covers_pair(dict(loop_pair, layer="Metal5"), {"rule": rule, "pair_length_um": 276.0})
+
+
+def test_pair_orientation_check_catches_an_unmirrored_tap():
+    """demo.pair_orient_problems on the placements of the a95d23f chip (the rows pairs.txt
+    gives: R0 SOUTH, MX NORTH, the receiver-end tap mirrored) passes; the damaged copy with the
+    receiver-end tap placed like its anchor is reported."""
+    import chip
+    import demo
+    orient = {"u_term_clk": ["MX", "MX"], "u_tap_dt": ["R0", "R0"], "u_tap_dr": ["MY", "R0"], "u_term_data": ["R0", "MY"]}
+    good = [{"term": t, "rx": r, "orient": orient[t]} for t, r, _ in chip.PAIRS]
+    assert demo.pair_orient_problems(good) == []
+    damaged = [dict(p, orient=["R0", "R0"]) if p["term"] == "u_tap_dr" else p for p in good]
+    assert demo.pair_orient_problems(damaged) == [
+        "u_tap_dr is R0, against u_rx_data (R0) it should be MY"]

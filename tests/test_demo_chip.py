@@ -99,11 +99,8 @@ def test_demo_terminations_against_their_receivers(demo_chip):
     rc, res = demo_chip
     assert [(p["term"], p["rx"]) for p in res["pairs"]] == [(t, r) for t, r, _ in chip.PAIRS]
     # a mover takes its row's orientation (R0 SOUTH, MX NORTH), mirrored when the plan says so
-    row = {"R0": "R0", "MY": "R0", "MX": "MX", "R180": "MX"}
-    mirror = {"R0": "MY", "MX": "R180"}
-    for p, (_, _, m) in zip(res["pairs"], chip.PAIRS):
-        mover, anchor = p["orient"]
-        assert mover == (mirror[row[anchor]] if m else row[anchor]), p
+    import demo
+    assert demo.pair_orient_problems(res["pairs"]) == [], res["pairs"]   # damaged copy: test_demo.py
     assert all(p["abut"] for p in res["pairs"]), res["pairs"]
 
 

@@ -358,6 +358,22 @@ def pairs_abut() -> list[dict]:
     return out
 
 
+ROW_ORIENT = {"R0": "R0", "MY": "R0", "MX": "MX", "R180": "MX"}   # an instance's row (SOUTH R0, NORTH MX)
+MIRRORED = {"R0": "MY", "MX": "R180"}
+
+
+def pair_orient_problems(pairs: list[dict]) -> list[str]:
+    """Each mover (pairs_abut's rows, in chip.PAIRS order) in its row's orientation, mirrored
+    where the plan says so."""
+    bad = []
+    for p, (_, _, m) in zip(pairs, chip.PAIRS):
+        mover, anchor = p["orient"]
+        want = MIRRORED[ROW_ORIENT[anchor]] if m else ROW_ORIENT[anchor]
+        if mover != want:
+            bad.append(f"{p['term']} is {mover}, against {p['rx']} ({anchor}) it should be {want}")
+    return bad
+
+
 def plan(v, sides):
     widths = {}
     for inst, cell, _ in instances(v):
