@@ -217,3 +217,132 @@ def test_liberty_halved_delay_is_caught():
     from linkpad.views.liberty import scale_table
     bad = scale_table(_lib("tt"), CELL, "Y", "PADP", "cell_rise", 0.5)
     assert not arc_agrees(bad)
+
+
+# ------------------------------------------------------------------ thresholds: static, not a ramp's lag
+RAMP_T = 20e-6          # s per ramp of the cross-check's triangle (0.1 mV/us over a 2 mV span)
+RAMP_SLOWER = 100       # the same triangle this many times slower
+FAST_RAMP = (50e-9, S.VID_MAX)   # 50 ns per ramp over +-60 mV: a ramp whose lag is milli-volts
+
+
+def dc_trips(corner="tt"):
+    """The stated figures' static trips {cm: (up, dn)} (V), by the datasheet's bench
+    (coarse then fine DC sweeps, linkpad.sim.lvds_rx.thresholds_job)."""
+    def run():
+        c, t = S.split_corner(corner)
+        j = S.thresholds_job(_dut(), c, t, D / "thr")
+        S.run_jobs([j])
+        sp = S.fine_spans(S.thresholds_eval(j[1], j[4], j[5]))
+        j = S.thresholds_job(_dut(), c, t, D / "thr", cms=sorted(sp), spans=sp, step=S.DC_FINE, tag="f")
+        S.run_jobs([j])
+        return S.trips(S.thresholds_eval(j[1], j[4], j[5]))
+    return cached(f"lvds_rx_dc_trips_{corner}", run)
+
+
+def ramp_trips(t_ramp, spans, tag):
+    """Trips a transient triangle of VID reads (linkpad.sim.lvds_rx.ramp_job: another
+    analysis than the DC sweeps), {cm: (up, dn)} in V."""
+    def run():
+        j = S.ramp_job(_dut(), "tt", 27.0, D / "ramp", spans, t_ramp, tag=tag)
+        S.run_jobs([j])
+        return S.ramp_eval(f"{j[1]}/{j[3]}", j[4], j[5])
+    return cached(f"lvds_rx_ramp_{tag}", run)
+
+
+def rate_problems(stated: dict, read: dict, tol_mv=S.THR_TOL_MV) -> list[str]:
+    """The stated static trips {cm: (up, dn)} against those a ramp read: every common mode
+    present, each trip and each hysteresis (up - dn) within tol_mv."""
+    probs = []
+    for cm, (u, d) in stated.items():
+        if cm not in read or None in read[cm]:
+            probs.append(f"cm {cm}: the ramp read no trip ({read.get(cm)})")
+            continue
+        ru, rd = read[cm]
+        for name, a, b in (("trip_up", u, ru), ("trip_dn", d, rd), ("hysteresis", u - d, ru - rd)):
+            if abs(a - b) * 1e3 > tol_mv:
+                probs.append(f"cm {cm}: {name} stated {a * 1e3:.4f} mV, ramp {b * 1e3:.4f} mV")
+    return probs
+
+
+def _spans(tr, margin=1e-3):
+    return {cm: (d - margin, u + margin) for cm, (u, d) in tr.items()}
+
+
+@GROUP
+@pytest.mark.parametrize("slower", [1, RAMP_SLOWER], ids=["ramp_20us", "ramp_2ms"])
+def test_stated_thresholds_hold_on_a_slow_ramp(slower):
+    """The trips (and so the hysteresis, sensitivity and offset) the datasheet states equal
+    those of a triangle at 20 us per ramp and of one 100 times slower, at every common mode."""
+    tr = dc_trips()
+    assert set(tr) == set(S.CMS), tr
+    assert rate_problems(tr, ramp_trips(RAMP_T * slower, _spans(tr), f"x{slower}")) == []
+
+
+@GROUP
+def test_rate_check_catches_a_fast_ramps_reading():
+    """Damaged method: a triangle of +-60 mV at 50 ns per ramp (its reading is the delay
+    times the slope) fails the same comparison with the slow ramp."""
+    tr = dc_trips()
+    fast = ramp_trips(FAST_RAMP[0], {cm: (-FAST_RAMP[1], FAST_RAMP[1]) for cm in tr}, "fast")
+    slow = ramp_trips(RAMP_T * RAMP_SLOWER, _spans(tr), f"x{RAMP_SLOWER}")
+    assert rate_problems(fast, slow), (fast, slow)
+
+
+@pytest.mark.parametrize("cm", S.CMS)
+@pytest.mark.parametrize("which,sign", [("up", 1), ("up", -1), ("dn", 1), ("dn", -1)])
+def test_rate_check_catches_one_trip_just_past_its_tolerance(cm, which, sign):
+    """Planted: one common mode's one trip moved just past the tolerance either way, the
+    others equal: the check names that common mode."""
+    base = {0.05: (2.281e-3, 2.191e-3), 1.2: (-1.759e-3, -1.813e-3), 2.35: (-0.103e-3, -0.159e-3)}
+    moved = dict(base)
+    u, d = base[cm]
+    dv = sign * (S.THR_TOL_MV + 0.001) * 1e-3
+    moved[cm] = (u + dv, d) if which == "up" else (u, d + dv)
+    assert rate_problems(base, base) == []
+    probs = rate_problems(base, moved)
+    assert probs and all(p.startswith(f"cm {cm}:") for p in probs), probs
+    inside = dict(base)
+    inside[cm] = (u + sign * 0.9 * S.THR_TOL_MV * 1e-3 / 2, d)
+    assert rate_problems(base, inside) == []
+
+
+def test_rate_check_fails_on_a_missing_trip():
+    base = {0.05: (2e-3, 1.9e-3), 1.2: (-1e-3, -1.1e-3)}
+    assert rate_problems(base, {0.05: (2e-3, 1.9e-3)})
+    assert rate_problems(base, {0.05: (2e-3, 1.9e-3), 1.2: (None, -1.1e-3)})
+
+
+@pytest.mark.parametrize("order", [(0.05, 1.2, 2.35), (2.35, 1.2, 0.05)])
+def test_threshold_figures_take_least_and_greatest_right(order):
+    """Unequal common modes in both orders: hysteresis is the least (up - dn), sensitivity
+    the greatest |trip|, offset the greatest |midpoint|; min and max swapped fail here."""
+    tr = {0.05: (4e-3, 1e-3), 1.2: (-1e-3, -1.2e-3), 2.35: (0.5e-3, -0.1e-3)}
+    tr = {cm: tr[cm] for cm in order}
+    f = S.threshold_figures(tr, order)
+    assert f["hysteresis_mv"] == 0.2          # 1.2 V: 0.2; others 3.0 and 0.6
+    assert f["sensitivity_mv"] == 4.0         # 0.05 V's up trip
+    assert f["offset_mv"] == 2.5              # 0.05 V: (4 + 1) / 2
+
+
+def test_threshold_figures_without_a_trip_give_the_window():
+    f = S.threshold_figures({0.05: (1e-3, 0.9e-3), 1.2: (1e-3, 0.9e-3)})
+    assert f == {"sensitivity_mv": f"> {S.VID_MAX * 1e3:g}"}
+
+
+def test_first_crossing_reads_the_switching_step():
+    import numpy as np
+    v = np.array([-2e-6, 0.0, 2e-6, 4e-6])
+    assert S._first_cross(v, np.array([0.0, 0.1, 1.1, 1.2]), True) == (0.0, 2e-6)
+    assert S._first_cross(v, np.array([1.2, 1.1, 0.1, 0.0]), False) == (0.0, 2e-6)
+    assert S._first_cross(v, np.array([0.0, 0.0, 0.0, 0.0]), True) is None
+
+
+def test_threshold_jobs_of_two_corners_write_apart():
+    """Every corner's sweeps share one run folder (measure): their data files must differ
+    (a shared name let the six corners overwrite each other's sweeps)."""
+    dut = S.Dut("", "x", S.PORTS)
+    a = S.thresholds_job(dut, "tt", 27.0, D)
+    b = S.thresholds_job(dut, "ss", 125.0, D)
+    fa = {f for _, u, d in a[4] for f in (u, d)}
+    fb = {f for _, u, d in b[4] for f in (u, d)}
+    assert len(fa) == 2 * len(S.CMS) and not fa & fb

@@ -48,7 +48,7 @@ def verilog(cell, p, nets=("iovdd", "iovss", "vdd", "vss")):
             f"// PADP/PADN carry the pair as complementary logic levels; IBIAS (100 uA from the\n"
             f"// bias cell) and the supplies have no logic function here.  No failsafe: with equal\n"
             f"// inputs (no differential voltage) the cell's output depends on its history and on\n"
-            f"// common-mode steps (its hysteresis is a few mV: DATASHEET.md), so the model gives x there.\n"
+            f"// common-mode steps (its static hysteresis is under 0.1 mV: DATASHEET.md), so the model gives x there.\n"
             f"`timescale 1ns/1ps\n"
             f"module {cell} (PADP, PADN, EN, IBIAS, Y{''.join(', ' + n for n in nets)});\n"
             f"    input PADP, PADN, EN, IBIAS;\n    output Y;\n{sup}\n"

@@ -104,10 +104,153 @@ def _deck(dut, corner, temp, body, control):
                      [".endc", ".end"]) + "\n"
 
 
-# ------------------------------------------------------------------ DC thresholds
+# ------------------------------------------------------------------ DC thresholds (quasi-static)
 CMS = (0.05, 1.2, 2.35)    # V, input common modes checked (TIA-644 range ends and centre)
-VID_MAX = 0.06             # V, triangle amplitude of the threshold bench (window: > 60 mV)
-T_RAMP = 50e-9             # s, one ramp of the triangle (slow against every delay here)
+VID_MAX = 0.06             # V, window of the threshold search: a trip outside it reads "> 60"
+DC_COARSE = 0.5e-3         # V, step of the first sweep (finds the trips to within a step)
+DC_FINE = 2e-6             # V, step of the second sweep: each trip within +-1 uV (step midpoint)
+THR_TOL_MV = 0.01          # mV, stated repeatability of hysteresis/trip figures: two fine steps
+#                            plus what a quasi-static ramp may differ by (test_lvds_rx compares)
+
+
+def _thr_body():
+    return supplies() + ["Vid tri 0 0", "Vcmi cmi 0 0",
+                         "Bp padp 0 V = V(cmi) + V(tri)/2", "Bn padn 0 V = V(cmi) - V(tri)/2"]
+
+
+def _thr_name(corner, temp, tag):
+    return f"thr{tag}_{corner}_{temp:g}".replace("-", "m")
+
+
+def thresholds_job(dut, corner, temp, run_dir, cms=CMS, spans=None, step=DC_COARSE, tag="c"):
+    """DC sweeps of the differential input VID (PADP = CM + VID/2, PADN = CM - VID/2) up and
+    then down at each common mode: ngspice's dc sweep starts each point from the previous
+    point's solution, so the up sweep follows the low branch of Y and the down sweep the
+    high branch until each can no longer exist: the static trip points, whatever the
+    receiver's delay.  Each sweep starts outside the window where both states exist (its
+    first point is solved from scratch).  spans: {cm: (lo, hi)} in V (default -+VID_MAX)."""
+    spans = spans or {cm: (-VID_MAX, VID_MAX) for cm in cms}
+    ctrl = ["set wr_singlescale", "option numdgt=9"]
+    name = _thr_name(corner, temp, tag)
+    files = []
+    for k, cm in enumerate(cms):
+        lo, hi = spans[cm]
+        n = max(1, int(round((hi - lo) / step)))
+        up, dn = f"{name}_{k}_up.dat", f"{name}_{k}_dn.dat"      # one run folder serves every corner
+        ctrl += [f"alter vcmi dc={cm:.6g}",
+                 f"dc vid {lo:.9g} {lo + n * step:.9g} {step:.6g}", f"wrdata {up} v(y)",
+                 f"dc vid {lo + n * step:.9g} {lo:.9g} {-step:.6g}", f"wrdata {dn} v(y)"]
+        files.append((cm, up, dn))
+    return (_deck(dut, corner, temp, _thr_body(), ctrl), run_dir, name, None, files, step)
+
+
+def _first_cross(v, y, rising):
+    """(last point before, first point past) Y's crossing of vdd/2 along the sweep, or None."""
+    import numpy as np
+    s = (y > VDD / 2).astype(int)
+    hit = np.nonzero(np.diff(s) == (1 if rising else -1))[0]
+    return (float(v[hit[0]]), float(v[hit[0] + 1])) if len(hit) else None
+
+
+def thresholds_eval(run_dir, files, step) -> dict:
+    """{cm: ((up_before, up_past), (dn_before, dn_past))} in V from a thresholds_job; None
+    where Y did not switch on that sweep."""
+    import numpy as np
+    out = {}
+    for cm, fu, fd in files:
+        r = []
+        for f, rising in ((fu, True), (fd, False)):
+            a = np.loadtxt(Path(run_dir) / f).T
+            if a.ndim != 2 or a.shape[1] < 3:
+                raise RuntimeError(f"{run_dir}/{f}: no sweep data")
+            r.append(_first_cross(a[0], a[1], rising))
+        out[cm] = tuple(r)
+    return out
+
+
+def fine_spans(coarse: dict, step=DC_COARSE) -> dict:
+    """{cm: (lo, hi)} for the fine sweeps: from a step below the coarse down-trip (only the
+    low state exists there) to a step above the coarse up-trip (only the high state)."""
+    out = {}
+    for cm, (u, d) in coarse.items():
+        if u is None or d is None:
+            continue
+        out[cm] = (min(d) - step, max(u) + step)
+    return out
+
+
+def trips(fine: dict) -> dict:
+    """{cm: (trip_up, trip_dn)} in V: the midpoint of the fine step where Y switched."""
+    return {cm: (sum(u) / 2, sum(d) / 2) for cm, (u, d) in fine.items()
+            if u is not None and d is not None}
+
+
+def threshold_figures(tr: dict, cms=CMS) -> dict:
+    """The datasheet's threshold figures (mV) from the static trips {cm: (up, dn)} in V:
+    sensitivity = the largest |trip| over the common modes (the input a receiver needs for
+    a defined output at DC), hysteresis = the smallest (up - dn), offset = the largest
+    |(up + dn) / 2|.  A common mode without both trips inside the window gives
+    sensitivity '> 60' and no hysteresis or offset."""
+    if any(cm not in tr for cm in cms):
+        return {"sensitivity_mv": f"> {VID_MAX * 1e3:g}"}
+    v = [tr[cm] for cm in cms]
+    return {"sensitivity_mv": round(max(abs(x) for ud in v for x in ud) * 1e3, 3),
+            "hysteresis_mv": round(min(u - d for u, d in v) * 1e3, 3),
+            "offset_mv": round(max(abs(u + d) / 2 for u, d in v) * 1e3, 3)}
+
+
+# ------------------------------------------------------------------ a ramp of the input (cross-check)
+def ramp_job(dut, corner, temp, run_dir, spans: dict, t_ramp, tag="r"):
+    """A transient triangle of VID at each common mode in turn, lo -> hi -> lo over spans
+    {cm: (lo, hi)} (V), t_ramp per ramp, the time step at most t_ramp/1000: the trips a
+    ramp reads, for the check that the DC figures do not depend on how fast the input moves
+    (on a ramp a trip lags by the slope times the receiver's delay)."""
+    T = t_ramp
+    settle = T / 10
+    tri, cmp_, segs = [], [], []
+    for k, (cm, (lo, hi)) in enumerate(sorted(spans.items())):
+        t0 = k * (2 * T + 2 * settle)
+        tri += [(t0, lo), (t0 + settle, lo), (t0 + settle + T, hi), (t0 + settle + 2 * T, lo),
+                (t0 + 2 * settle + 2 * T - T / 1000, lo)]
+        cmp_ += [(t0 + T / 1000, cm), (t0 + 2 * settle + 2 * T - T / 1000, cm)]
+        segs.append((cm, t0 + settle, T))
+    pw = lambda pts: "pwl(" + " ".join(f"{t:.9e} {v:.9g}" for t, v in pts) + ")"
+    # trapezoidal integration: with gear, steps of microseconds on this slow ramp ended in
+    # "Timestep too small" at node ibias (ngspice 45, tt, a 2 ms ramp); trap ran it through
+    body = supplies() + [f"Vtri tri 0 {pw(tri)}", f"Vcmi cmi 0 {pw(cmp_)}",
+                         "Bp padp 0 V = V(cmi) + V(tri)/2", "Bn padn 0 V = V(cmi) - V(tri)/2",
+                         ".option method=trap"]
+    tstop = len(spans) * (2 * T + 2 * settle)
+    name = f"ramp{tag}_{corner}_{temp:g}".replace("-", "m")
+    out = f"{name}.dat"
+    ctrl = ["set wr_singlescale", "option numdgt=9", f"tran {T / 1000:g} {tstop:g} 0 {T / 1000:g}",
+            f"wrdata {out} v(y)"]
+    return (_deck(dut, corner, temp, body, ctrl), run_dir, name, out, tri, segs)
+
+
+def ramp_eval(path, tri, segs) -> dict:
+    """{cm: (trip_up, trip_dn)} in V: VID (exact, from the source's corners) at the time Y
+    crosses vdd/2 (linear between samples) on each ramp; None where Y did not switch."""
+    import numpy as np
+    a = np.loadtxt(path).T
+    t, y = a[0], a[1]
+    tt, vv = np.array([p[0] for p in tri]), np.array([p[1] for p in tri])
+    out = {}
+    for cm, ts, T in segs:
+        r = []
+        for lo, hi, rising in ((ts, ts + T, True), (ts + T, ts + 2 * T, False)):
+            m = (t >= lo) & (t <= hi)
+            x, yy = t[m], y[m]
+            s = (yy > VDD / 2).astype(int)
+            hit = np.nonzero(np.diff(s) == (1 if rising else -1))[0]
+            if not len(hit):
+                r.append(None)
+                continue
+            i = hit[0]
+            tc = x[i] + (VDD / 2 - yy[i]) * (x[i + 1] - x[i]) / (yy[i + 1] - yy[i])
+            r.append(float(np.interp(tc, tt, vv)))
+        out[cm] = tuple(r)
+    return out
 
 
 def _wave(dut, corner, temp, body, tstop, tstep, probes, run_dir, name):
@@ -116,43 +259,6 @@ def _wave(dut, corner, temp, body, tstop, tstep, probes, run_dir, name):
     ctrl = ["set wr_singlescale", "option numdgt=7", f"tran {tstep:g} {tstop:g}",
             f"wrdata {out} {' '.join(probes)}"]
     return (_deck(dut, corner, temp, body, ctrl), run_dir, name, out)
-
-
-def thresholds_job(dut, corner, temp, run_dir, cms=CMS, vmax=VID_MAX, t_ramp=T_RAMP):
-    """A slow triangle of the differential input (-vmax -> +vmax -> -vmax, t_ramp per ramp)
-    at each common mode in turn; thresholds_eval reads the trips.  A trip read on a ramp
-    lags by (ramp slope x the receiver's delay near threshold): with 2 vmax / t_ramp =
-    2.4 mV/ns and < 1 ns, under 2.4 mV, which widens the hysteresis read, never narrows it."""
-    T = t_ramp
-    tri, cmp_ = [], []
-    for k, cm in enumerate(cms):
-        t0 = 2 * k * T
-        tri += [(t0, -vmax), (t0 + T, vmax), (t0 + 2 * T - T / 100, -vmax)]
-        cmp_ += [(t0, cm), (t0 + 2 * T - T / 100, cm)]
-    pw = lambda pts: "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in pts) + ")"
-    body = supplies() + [f"Vtri tri 0 {pw(tri)}", f"Vcmi cmi 0 {pw(cmp_)}",
-                         "Bp padp 0 V = V(cmi) + V(tri)/2", "Bn padn 0 V = V(cmi) - V(tri)/2"]
-    name = f"thr_{corner}_{temp:g}".replace("-", "m")
-    return _wave(dut, corner, temp, body, 2 * len(cms) * T, T / 500, ["v(y)", "v(tri)"],
-                 run_dir, name) + (cms, T)
-
-
-def thresholds_eval(path, cms, T) -> dict:
-    """{cm: (trip_up, trip_dn)} in V; None where Y did not switch on that ramp."""
-    import numpy as np
-    a = np.loadtxt(path).T
-    t, y, tri = a[0], a[1], a[2]
-    out = {}
-    for k, cm in enumerate(cms):
-        t0 = 2 * k * T
-        res = []
-        for lo, hi, sgn in ((t0 + T / 10, t0 + T, 1), (t0 + T, t0 + 2 * T, -1)):
-            m = (t >= lo) & (t <= hi)
-            yy, vv = y[m], tri[m]
-            hit = np.nonzero(np.diff((yy > VDD / 2).astype(int)) == sgn)[0]
-            res.append(float(vv[hit[0] + 1]) if len(hit) else None)
-        out[cm] = tuple(res)
-    return out
 
 
 # ------------------------------------------------------------------ input current
@@ -251,7 +357,7 @@ def run_jobs(jobs):
     returns the data file paths in order."""
     from linkpad.sim.ngspice import run_many
     run_many([(j[0], j[1], j[2]) for j in jobs])
-    return [Path(j[1]) / j[3] for j in jobs]
+    return [Path(j[1]) / j[3] if j[3] else None for j in jobs]
 
 
 # ------------------------------------------------------------------ clock pattern: DCD, power
@@ -427,18 +533,24 @@ def measure(cell, p, pex, out_dir, corners=("tt", "ss"), dut=None):
         jobs.append(j)
         evals.append(("clk", key, j))
     S.run_jobs(jobs)
-    res = {}
-    put = lambda fig, key, v: res.setdefault(fig, {}).__setitem__(key, v)
+    # the thresholds' second pass: fine DC sweeps across the trips the first pass found
+    fine = []
     for kind, key, j in evals:
         if kind == "thr":
-            tr = S.thresholds_eval(Path(j[1]) / j[3], j[4], j[5])
-            trips = [x for ud in tr.values() for x in ud]
-            if None in trips:
-                put("sensitivity_mv", key, f"> {S.VID_MAX * 1e3:g}")
-            else:
-                put("sensitivity_mv", key, round(max(abs(x) for x in trips) * 1e3, 2))
-                put("hysteresis_mv", key, round(min(u - d for u, d in tr.values()) * 1e3, 2))
-                put("offset_mv", key, round(max(abs(u + d) / 2 for u, d in tr.values()) * 1e3, 2))
+            c, t = split_corner(key)
+            spans = S.fine_spans(S.thresholds_eval(j[1], j[4], j[5]))
+            fine.append((key, spans, S.thresholds_job(dut, c, t, out_dir, cms=sorted(spans), spans=spans,
+                                                      step=S.DC_FINE, tag="f") if spans else None))
+    S.run_jobs([f[2] for f in fine if f[2]])
+    res = {}
+    put = lambda fig, key, v: res.setdefault(fig, {}).__setitem__(key, v)
+    for key, spans, j in fine:
+        tr = S.trips(S.thresholds_eval(j[1], j[4], j[5])) if j else {}
+        for fig, v in S.threshold_figures(tr).items():
+            put(fig, key, v)
+    for kind, key, j in evals:
+        if kind == "thr":
+            continue
         elif kind in PRBS_FIGS:
             r = S.prbs_eval(Path(j[1]) / j[3], j[4], j[5])
             put(kind, key, r["errors"])
@@ -764,8 +876,15 @@ def write_liberty(cell="linkpad_lvds_rx", corners=("tt", "ss")):
 def datasheet(cell="linkpad_lvds_rx") -> str:
     """cells/<cell>/DATASHEET.md from build/<cell>/characterise.json (one page)."""
     from linkpad import cli
-    from linkpad.sim.ngspice import corner_text
     ch = json.loads((cli.BUILD / cell / "characterise.json").read_text())
+    text = datasheet_text(cell, ch)
+    (cli.ROOT / "cells" / cell / "DATASHEET.md").write_text(text)
+    return text
+
+
+def datasheet_text(cell, ch: dict) -> str:
+    """The datasheet's text from a characterise() result (as read back from its JSON)."""
+    from linkpad.sim.ngspice import corner_text
     fg = ch["figures"]
     keys = ["tt@-40", "tt", "tt@125", "ss@-40", "ss", "ss@125"]
     fmt = lambda v: "-" if v is None else (f"{v:g}" if isinstance(v, (int, float)) else str(v))
@@ -773,7 +892,7 @@ def datasheet(cell="linkpad_lvds_rx") -> str:
          "Two pad pitches (160 x 180 um, 160 sg13g2_ioSite sites): PADP at the left pad pin, PADN at the",
          "right, each with two kit 2 kV ESD stripes to iovss and two to iovdd (linkpad/draw/diode.py) and a",
          "200 ohm rsil (w 1, l 28 um) into a complementary hv input stage (NMOS and PMOS pairs, 3.3 V) whose",
-         "currents are decided in 1.2 V lv devices (cross-coupled diode loads: the hysteresis), then",
+         "currents are decided in 1.2 V lv devices (diode loads beside a smaller cross-coupled pair), then",
          "inverter / NAND(EN) / inverter to Y.  Y = EN & (PADP > PADN); no failsafe: with PADP = PADN",
          "(shorted or open inputs) Y is not defined (the Verilog model gives x).  IBIAS: 100 uA sourced into the pin by",
          "the bias cell (linkpad_lvds_bias).  Schematic of record: linkpad_lvds_rx.cdl.", "",
@@ -786,9 +905,15 @@ def datasheet(cell="linkpad_lvds_rx") -> str:
     tgt = {f: t for f, c, m, t, met in ch.get("targets", [])}
     for f in sorted(fg):
         L.append(f"| {f} | " + " | ".join(fmt(fg[f].get(k)) for k in keys) + f" | {tgt.get(f, '')} |")
-    L += ["", "Sensitivity = the larger |trip| of the two DC thresholds over the common modes 0.05, 1.2 and",
-          "2.35 V (slow triangle, +-60 mV in 50 ns per ramp); hysteresis = trip_up - trip_dn (the smallest",
-          "over the common modes); DCD = |tPHL - tPLH| with a 1 Gb/s 1010 pattern through the link;",
+    L += ["", "Thresholds are static: DC sweeps of VID (PADP = CM + VID/2, PADN = CM - VID/2) up and then",
+          "down, each point solved from the one before, at the common modes 0.05, 1.2 and 2.35 V; 0.5 mV",
+          "steps over +-60 mV find each trip, 2 uV steps across it place it (the midpoint of the step where",
+          "Y crosses vdd/2).  Sensitivity = the largest |trip| over the common modes: the least |VID| that",
+          "gives a defined Y at DC (it says nothing of speed: tpd_ps and the PRBS figures do).  Hysteresis =",
+          "trip_up - trip_dn, the smallest over the common modes; offset = the largest |(trip_up + trip_dn)/2|.",
+          f"Repeatability +-{THR_TOL_MV:g} mV: at tt a triangle of VID at 20 us and at 2 ms per ramp reads the same",
+          "trips within it (tests/test_lvds_rx.py); a fast ramp reads more, by its slope times the delay.",
+          "DCD = |tPHL - tPLH| with a 1 Gb/s 1010 pattern through the link;",
           "power at 1 Gb/s over that pattern (core = vdd 1.2 V; io = iovdd 3.3 V including the 100 uA bias).", ""]
     mr = ch.get("max_rate_gbps", {})
     L += ["## Max PRBS-7 rate, eyes, and the cost of the rsil low-pass", "",
@@ -820,9 +945,7 @@ def datasheet(cell="linkpad_lvds_rx") -> str:
                  f"{e['out_width_ui']:.2f} | {e['out_errors']} |")
     L += ["", "Eye pictures: build/linkpad_lvds_rx/eye_in_*.svg, eye_out_*.svg (made by "
           "`python -m linkpad.sim.lvds_rx characterise`).", ""]
-    text = "\n".join(L) + "\n"
-    (cli.ROOT / "cells" / cell / "DATASHEET.md").write_text(text)
-    return text
+    return "\n".join(L) + "\n"
 
 
 if __name__ == "__main__":

@@ -180,7 +180,7 @@ G = "A"
 S = "vss"
 B = "vss"
 
-[devices.MCA]         # cross-coupled 3 um against the 4 um diodes: ~8 mV hysteresis, no latch (fast)
+[devices.MCA]         # cross-coupled 3 um against the 4 um diodes: no latch (fast); static hysteresis under 0.1 mV (DATASHEET.md)
 type = "nmos"
 hv = false
 row = 4

@@ -25,6 +25,12 @@ not listed here, or on a listed row that is met. No release is tagged while it h
 | linkpad_clamp_rc_lv | dips | ss | 131 | <= 0 |
 | linkpad_clamp_rc_lv | leak_a | tt | 2.1e-07 | <= 4.16e-08 A |
 | linkpad_clamp_rc_lv | leak_hot_a | ff@125 | 2.72e-05 | <= 5.2e-06 A |
+| linkpad_lvds_rx | hysteresis_mv | tt@-40 | 0.038 | >= 1 mV |
+| linkpad_lvds_rx | hysteresis_mv | tt | 0.054 | >= 1 mV |
+| linkpad_lvds_rx | hysteresis_mv | tt@125 | 0.072 | >= 1 mV |
+| linkpad_lvds_rx | hysteresis_mv | ss@-40 | 0.014 | >= 1 mV |
+| linkpad_lvds_rx | hysteresis_mv | ss | 0.022 | >= 1 mV |
+| linkpad_lvds_rx | hysteresis_mv | ss@125 | 0.036 | >= 1 mV |
 | linkpad_lvds_tap | r_padp | ss | 2.367 | <= 2 ohm |
 | linkpad_lvds_tap | r_padn | ss | 2.361 | <= 2 ohm |
 | lvds_demo | sta_setup_slack_ns | ss | -0.347 | >= 0 ns |

@@ -209,5 +209,7 @@ receiver's pads (an open end on chip: the driver's full rail) with 13 errors in 
 is far outside the TIA-644 window, and it is caught. The terminated loop settles at 0.34 V.
 Before 558bd86 the receiver missed 6 of 127 bits on the board loop at 2 Gb/s (tt) with its
 eye open. A single 1 after two 0s reached the pads as a 200 ps pulse, which the old receiver
-(47 mV hysteresis, 730 ps delay) did not follow. The receiver now runs its input pairs at
-three times the current with 8 mV of hysteresis (cells/linkpad_lvds_rx/DATASHEET.md).
+(730 ps delay) did not follow. The receiver now runs its input pairs at three times the
+current (cells/linkpad_lvds_rx/DATASHEET.md). The hysteresis figures then quoted (47 mV, then
+8 mV) came from a 50 ns input ramp and were mostly the receiver's delay times the ramp's slope;
+its static hysteresis is under 0.1 mV (the datasheet's DC sweeps).

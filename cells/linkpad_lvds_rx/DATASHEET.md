@@ -3,7 +3,7 @@
 Two pad pitches (160 x 180 um, 160 sg13g2_ioSite sites): PADP at the left pad pin, PADN at the
 right, each with two kit 2 kV ESD stripes to iovss and two to iovdd (linkpad/draw/diode.py) and a
 200 ohm rsil (w 1, l 28 um) into a complementary hv input stage (NMOS and PMOS pairs, 3.3 V) whose
-currents are decided in 1.2 V lv devices (cross-coupled diode loads: the hysteresis), then
+currents are decided in 1.2 V lv devices (diode loads beside a smaller cross-coupled pair), then
 inverter / NAND(EN) / inverter to Y.  Y = EN & (PADP > PADN); no failsafe: with PADP = PADN
 (shorted or open inputs) Y is not defined (the Verilog model gives x).  IBIAS: 100 uA sourced into the pin by
 the bias cell (linkpad_lvds_bias).  Schematic of record: linkpad_lvds_rx.cdl.
@@ -16,21 +16,27 @@ Link: ideal current-mode LVDS driver (+-3.5 mA, 100 ps edges) -> 2 pF board -> 1
 | figure | tt@-40 | tt | tt@125 | ss@-40 | ss | ss@125 | target |
 |---|---|---|---|---|---|---|---|
 | dcd_ps | - | 35.7 | - | - | 39.1 | - | <= 50 ps |
-| hysteresis_mv | 7.72 | 7.68 | 7.57 | 9.51 | 9.24 | 8.8 | >= 1 mV |
+| hysteresis_mv | 0.038 | 0.054 | 0.072 | 0.014 | 0.022 | 0.036 | >= 1 mV |
 | input_current_ua | 0 | 0 | 0.0007 | 0 | 0 | 0.0007 | <= 20 uA |
-| offset_mv | 2.64 | 2.55 | 8.76 | 4.65 | 4.06 | 2.14 |  |
+| offset_mv | 2.808 | 2.236 | 8.395 | 4.804 | 4.2 | 2.309 |  |
 | power_core_1g_mw | - | 0.4411 | - | - | 0.4105 | - | <= 0.5 mW |
 | power_io_1g_mw | - | 5.4403 | - | - | 5.0328 | - |  |
 | prbs7_errors_1g5 | - | - | - | - | 0 | 0 | <= 0 errors |
 | prbs7_errors_2g | - | 0 | - | - | - | - | <= 0 errors |
 | prbs7_eye_ui_1g5 | - | - | - | - | 0.925 | 0.9 |  |
 | prbs7_eye_ui_2g | - | 0.9 | - | - | - | - |  |
-| sensitivity_mv | 6.5 | 7.29 | 13.4 | 10.42 | 8.68 | 7.22 | <= 50 mV |
+| sensitivity_mv | 2.827 | 2.281 | 8.449 | 4.811 | 4.211 | 2.327 | <= 50 mV |
 | tpd_ps | - | 531.3 | - | - | 595.9 | - |  |
 
-Sensitivity = the larger |trip| of the two DC thresholds over the common modes 0.05, 1.2 and
-2.35 V (slow triangle, +-60 mV in 50 ns per ramp); hysteresis = trip_up - trip_dn (the smallest
-over the common modes); DCD = |tPHL - tPLH| with a 1 Gb/s 1010 pattern through the link;
+Thresholds are static: DC sweeps of VID (PADP = CM + VID/2, PADN = CM - VID/2) up and then
+down, each point solved from the one before, at the common modes 0.05, 1.2 and 2.35 V; 0.5 mV
+steps over +-60 mV find each trip, 2 uV steps across it place it (the midpoint of the step where
+Y crosses vdd/2).  Sensitivity = the largest |trip| over the common modes: the least |VID| that
+gives a defined Y at DC (it says nothing of speed: tpd_ps and the PRBS figures do).  Hysteresis =
+trip_up - trip_dn, the smallest over the common modes; offset = the largest |(trip_up + trip_dn)/2|.
+Repeatability +-0.01 mV: at tt a triangle of VID at 20 us and at 2 ms per ramp reads the same
+trips within it (tests/test_lvds_rx.py); a fast ramp reads more, by its slope times the delay.
+DCD = |tPHL - tPLH| with a 1 Gb/s 1010 pattern through the link;
 power at 1 Gb/s over that pattern (core = vdd 1.2 V; io = iovdd 3.3 V including the 100 uA bias).
 
 ## Max PRBS-7 rate, eyes, and the cost of the rsil low-pass
