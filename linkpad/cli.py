@@ -72,21 +72,46 @@ def drc(name):
     return _once(("drc", name), lambda: run_drc(gds(name), BUILD / name / "drc", mp=2, antenna=True))
 
 
+def ports(name) -> list[str]:
+    """The cell's interface: its ports in the order of its .subckt line, declared in
+    tests/cases/<name>.toml ([interface] ports), the order a positional netlist relies on."""
+    import tomllib
+    with open(families.CASES / f"{name}.toml", "rb") as f:
+        raw = tomllib.load(f)
+    got = raw.get("interface", {}).get("ports")
+    if not isinstance(got, list) or not got or not all(isinstance(p, str) and p for p in got):
+        raise P.ParamError(f"{families.CASES / f'{name}.toml'}: [interface] ports must list the "
+                           "cell's ports in order")
+    return got
+
+
+def lvs_of(name, gds_path, run_dir, cdl=None):
+    """The cell LVS of a layout of cell `name` against its hand CDL (or `cdl`): the kit LVS
+    against the CDL, with the names of the kit's net pairing and a metal check for shorts
+    between named nets (the kit LVS purges nets without devices, so it never compares those),
+    and the .subckt line's port order against the cell's interface; a family declaring
+    LVS = "connectivity" (device-less: the kit LVS extracts no circuit) gets
+    linkpad.verify.connect's connectivity check instead, and one declaring LVS = "kit+nets"
+    (devices, plus nets with none) gets the stricter named-net check."""
+    from linkpad.verify import connect
+    from linkpad.verify.lvs import LvsResult, port_order_problems
+    cdl = Path(cdl or ROOT / "cells" / name / f"{name}.cdl")
+    kind = getattr(family(name), "LVS", "kit")
+    if kind == "connectivity":
+        r = connect.run_connectivity(gds_path, name)
+        r = LvsResult(r.match, r.seconds, "", r.detail)
+    elif kind == "kit+nets":
+        r = connect.run_kit_lvs_and_nets(gds_path, cdl, run_dir, name)
+    else:
+        r = connect.run_kit_lvs_and_shorts(gds_path, cdl, run_dir, name)
+    order = port_order_problems(cdl, name, ports(name))
+    return LvsResult(r.match and not order, r.seconds, r.run_dir,
+                     f"{r.detail}\nport order: {'pass' if not order else 'FAIL: ' + '; '.join(order)}")
+
+
 def lvs(name):
-    """Kit LVS against the hand CDL; a family declaring LVS = "connectivity" (device-less:
-    the kit LVS extracts no circuit) gets linkpad.verify.connect instead, and one declaring
-    LVS = "kit+nets" (devices, plus nets with none, which the kit LVS purges) gets both."""
-    from linkpad.verify.lvs import run_lvs
-    if getattr(family(name), "LVS", "kit") == "connectivity":
-        from linkpad.verify.connect import run_connectivity
-        return _once(("lvs", name), lambda: run_connectivity(gds(name), name))
-    if getattr(family(name), "LVS", "kit") == "kit+nets":
-        # devices by the kit LVS, device-less nets by linkpad.verify.connect.run_named_nets
-        from linkpad.verify.connect import run_kit_lvs_and_nets
-        return _once(("lvs", name), lambda: run_kit_lvs_and_nets(
-            gds(name), ROOT / "cells" / name / f"{name}.cdl", BUILD / name / "lvs"))
-    return _once(("lvs", name), lambda: run_lvs(gds(name), ROOT / "cells" / name / f"{name}.cdl",
-                                                BUILD / name / "lvs"))
+    """The cell LVS (lvs_of) of the built cell against its hand CDL, once per invocation."""
+    return _once(("lvs", name), lambda: lvs_of(name, gds(name), BUILD / name / "lvs"))
 
 
 def pex(name):
@@ -131,17 +156,29 @@ def liberty(name):
     """cells/<name>/<name>_tt.lib and _ss.lib characterised on the extracted netlist (families
     whose VIEWS hold 'liberty' and that give `liberty(cell, p, pex, corner, out_dir)`); the
     extraction is repeatable, so a fresh clone writes the committed tables again."""
-    fam = family(name)
-    if "liberty" not in getattr(fam, "VIEWS", ()):
+    texts = liberty_texts(name, pex(name), BUILD / name)
+    if texts is None:
         return None
-    p = params(name)
-    for corner in ("tt", "ss"):
-        text = fam.liberty(name, p, pex(name), corner, BUILD / name / f"lib_{corner}")
+    for corner, text in texts.items():
         out = ROOT / "cells" / name / f"{name}_{corner}.lib"
         tmp = out.with_suffix(".lib.part")
         tmp.write_text(text)
         tmp.replace(out)
     return True
+
+
+LIB_CORNERS = ("tt", "ss")
+
+
+def liberty_texts(name, px, out_dir) -> dict | None:
+    """{corner: Liberty text} characterised now on the extraction px (what `liberty` writes
+    into cells/; the tests compare it with the committed files); None for a family without
+    timing arcs."""
+    fam = family(name)
+    if "liberty" not in getattr(fam, "VIEWS", ()):
+        return None
+    p = params(name)
+    return {c: fam.liberty(name, p, px, c, Path(out_dir) / f"lib_{c}") for c in LIB_CORNERS}
 
 
 def datasheet(name):
@@ -151,20 +188,33 @@ def datasheet(name):
     fam = family(name)
     if not hasattr(fam, "datasheet"):
         return None
-    p = params(name)
     top = build(name)
     figs = measure(name)
     px = pex(name)
     same, _ = equal_kit_cells(gds(name), name)
-    meta = {"toml": families.CASES / f"{name}.toml", "drc": drc(name).count, "lvs": lvs(name).match,
-            "abut": abut(name).count if getattr(fam, "ABUT", "row") != "on_pad" else None, "origin": "none" if not same else ", ".join(same),
-            "pex": f"{px.n_r} resistors, {px.n_c} capacitors"}
-    text = fam.datasheet(top, p, figs, meta)
+    text = datasheet_text(name, top, figs, meta_of(name, drc(name).count, lvs(name).match,
+                                                    abut(name).count if getattr(fam, "ABUT", "row") != "on_pad"
+                                                    else None, same, px))
+    if hasattr(fam, "write_models"):          # the bond pad's SPICE models of the same figures
+        fam.write_models(figs)
     out = ROOT / "cells" / name / "DATASHEET.md"
     tmp = out.with_suffix(".md.part")
     tmp.write_text(text)
     tmp.replace(out)
     return text
+
+
+def meta_of(name, drc_count, lvs_match, abut_count, same_kit_cells, px) -> dict:
+    """The sign-off facts a datasheet prints, from the runs that made them."""
+    return {"toml": families.CASES / f"{name}.toml", "drc": drc_count, "lvs": lvs_match, "abut": abut_count,
+            "origin": "none" if not same_kit_cells else ", ".join(same_kit_cells),
+            "pex": f"{px.n_r} resistors, {px.n_c} capacitors"}
+
+
+def datasheet_text(name, top, figs, meta) -> str:
+    """DATASHEET.md's text of a family that renders one from its figures and sign-off facts
+    (what the `datasheet` step writes; the tests render it from their own runs)."""
+    return family(name).datasheet(top, params(name), figs, meta)
 
 
 def kit(domain):

@@ -64,9 +64,10 @@ CLAMP_SCHEMA = {
 
 # keys a parameter file may leave out, with their value
 OPTIONAL = {("main", "sbar"): 0.6, ("main", "taps"): "left", ("cell", "family"): "clamp"}
-# sections a parameter file may carry beside its schema's: the cell's target figures
-# (read by linkpad.families / the target check, not by the drawing)
-FREE_SECTIONS = {"devices", "targets"}
+# sections a parameter file may carry beside its schema's: the cell's target figures and its
+# interface (the .subckt port order; read by linkpad.families, the target check and the cell
+# LVS, not by the drawing)
+FREE_SECTIONS = {"devices", "targets", "interface"}
 
 
 def load(path, schema=CLAMP_SCHEMA, dev_keys=None) -> dict:

@@ -7,8 +7,7 @@ import pytest
 from conftest import BUILD, ROOT, built, cached, grouped
 from linkpad import cli, families
 from linkpad.verify.drc import run_drc
-from linkpad.verify.connect import run_connectivity, run_kit_lvs_and_nets
-from linkpad.verify.lvs import run_lvs
+from linkpad.verify.connect import run_connectivity
 from linkpad.verify.origin import equal_kit_cells
 
 CELLS = cli.cells()
@@ -27,13 +26,9 @@ def drc(cell):
 
 
 def lvs(cell):
-    if cell in CONNECTIVITY:
-        return cached(f"lvs_{cell}", lambda: run_connectivity(built(cell), cell).__dict__)
-    if cell in KIT_NETS:
-        return cached(f"lvs_{cell}", lambda: run_kit_lvs_and_nets(
-            built(cell), ROOT / "cells" / cell / f"{cell}.cdl", BUILD / "cells" / cell / "lvs").__dict__)
-    return cached(f"lvs_{cell}", lambda: run_lvs(built(cell), ROOT / "cells" / cell / f"{cell}.cdl",
-                                                 BUILD / "cells" / cell / "lvs").__dict__)
+    """The cell LVS (linkpad.cli.lvs_of: by family, with the name pairing, the metal short
+    check and the port order) of the built cell."""
+    return cached(f"lvs_{cell}", lambda: cli.lvs_of(cell, built(cell), BUILD / "cells" / cell / "lvs").__dict__)
 
 
 @pytest.mark.parametrize("cell", grouped(CELLS))

@@ -70,7 +70,7 @@ def load(path) -> dict:
             raise P.ParamError(f"{path}: targets.{k} = {v!r}; allowed keys {sorted(TARGET_KEYS)} "
                                f"with 'at' and a min or max")
     out["targets"] = tg
-    extra = set(raw) - set(SCHEMA) - {"targets"}
+    extra = set(raw) - set(SCHEMA) - {"targets", "interface"}
     if extra:
         raise P.ParamError(f"{path}: unknown section(s) {sorted(extra)}")
     return out

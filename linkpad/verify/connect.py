@@ -152,11 +152,67 @@ def run_named_nets(gds, topcell: str | None = None) -> ConnectResult:
     return ConnectResult(ok, time.time() - t, len(nets), present, {s: len(v) for s, v in on.items()}, detail)
 
 
+def _names_on_metal(ly, top, l2n, mets) -> dict:
+    """{cluster id: {names}}: the net texts on each metal net (case folded), the labels the
+    kit LVS names nets from (every ring-bus piece of every linkpad cell carries one)."""
+    out = {}
+    for m, reg in zip(METALS, mets):
+        tl = _text_layer(m)
+        if tl is None:
+            continue
+        it = kdb.RecursiveShapeIterator(ly, top, ly.layer(*tl))
+        while not it.at_end():
+            sh = it.shape()
+            if sh.is_text():
+                pos = sh.text_pos
+                n = l2n.probe_net(reg, it.trans() * kdb.Point(pos.x, pos.y))
+                if n is not None:
+                    out.setdefault(n.cluster_id, set()).add(sh.text_string.lower())
+            it.next()
+    return out
+
+
+def run_net_shorts(gds, topcell: str | None = None) -> ConnectResult:
+    """Shorts between named nets on metal, for every cell: the kit LVS purges nets that carry
+    no device (in linkpad_lvds_term iovdd, vdd and vss touch none), so a metal bar from such a
+    ring bus to another bus still 'matches'.  Here the metal nets (Metal1..TopMetal2 through
+    the drawn vias) are extracted in process and no net may carry two names (a name: a net
+    text on a metal).  match: no net with two names."""
+    t = time.time()
+    ly, top = _read_top(gds, topcell)
+    l2n, mets = metal_l2n(ly, top)
+    l2n.extract_netlist()
+    names = _names_on_metal(ly, top, l2n, mets)
+    shorts = sorted("+".join(sorted(v)) for v in names.values() if len(v) > 1)
+    present = [m for m, reg in zip(METALS, mets) if not reg.is_empty()]
+    ok = bool(present) and bool(names) and not shorts
+    detail = f"{len(names)} named net(s); shorts: {shorts or 'none'}"
+    return ConnectResult(ok, time.time() - t, len(names), present,
+                         {"+".join(sorted(v)): 1 for v in names.values()}, detail)
+
+
+def _with_names(r, gds, topcell, extra):
+    """The kit LVS result r, joined with the name pairing of its .lvsdb (lvs.pin_name_problems)
+    and the metal check `extra` (a ConnectResult): a match only when all three pass."""
+    from linkpad.verify.lvs import LvsResult, pin_name_problems
+    names = pin_name_problems(r.run_dir, topcell)
+    ok = r.match and extra.match and not names
+    return LvsResult(ok, r.seconds + extra.seconds, r.run_dir,
+                     f"{r.detail}\nnames in the kit's pairing: {'pass' if not names else 'FAIL'}: "
+                     f"{names or ''}\nmetal nets: {'pass' if extra.match else 'FAIL'}: {extra.detail}")
+
+
+def run_kit_lvs_and_shorts(gds, cdl, run_dir, topcell: str | None = None):
+    """The LVS of a cell with devices: the kit LVS against the hand CDL, the names of its
+    pairing (every pin net pairs with the schematic net of its name) and the metal short
+    check above; one LvsResult."""
+    from linkpad.verify.lvs import run_lvs
+    return _with_names(run_lvs(gds, cdl, run_dir, topcell), gds, topcell, run_net_shorts(gds, topcell))
+
+
 def run_kit_lvs_and_nets(gds, cdl, run_dir, topcell: str | None = None):
     """The kit LVS against the hand CDL (its devices: e.g. a substrate tie) AND the named-net
-    check above (its device-less nets): one LvsResult, a match only when both pass."""
-    from linkpad.verify.lvs import LvsResult, run_lvs
-    r = run_lvs(gds, cdl, run_dir, topcell)
-    c = run_named_nets(gds, topcell)
-    return LvsResult(r.match and c.match, r.seconds + c.seconds, r.run_dir,
-                     f"{r.detail}\nnamed nets: {'pass' if c.match else 'FAIL'}: {c.detail}")
+    check above (its device-less nets, shorts included) AND the names of the kit's pairing:
+    one LvsResult, a match only when all pass."""
+    from linkpad.verify.lvs import run_lvs
+    return _with_names(run_lvs(gds, cdl, run_dir, topcell), gds, topcell, run_named_nets(gds, topcell))

@@ -92,3 +92,58 @@ def unmatched(run_dir, circuit) -> dict:
                 out[kinds[k]] += 1
         return out
     raise RuntimeError(f"no cross-reference of {circuit} in {run_dir}")
+
+
+# ---------------------------------------------------------------- named nets in the kit's pairing
+def pin_name_problems(run_dir, circuit: str | None = None) -> list[str]:
+    """What the kit deck's comparison leaves unchecked about names, read from its .lvsdb
+    (klayout.db.LayoutVsSchematic): the comparer pairs nets by topology only, so a layout net
+    that carries a pin name (a ring bus, a pad) may pair with an inner schematic net (seen:
+    linkpad_clamp_cc_lv's iovdd bus joined to the clamp's gate net matched, the schematic's
+    iovdd carrying no device and so purged).  Here every pair of the top circuit in which
+    either net is a pin, or the layout net carries a name from a text, must carry the same
+    name on both sides (case aside).  An .lvsdb that cannot be read is an error, never a pass."""
+    import klayout.db as kdb
+    fs = sorted(Path(run_dir).glob("*.lvsdb"))
+    if len(fs) != 1:
+        raise RuntimeError(f"{run_dir}: {len(fs)} .lvsdb files (want one)")
+    lvs = kdb.LayoutVsSchematic()
+    lvs.read(str(fs[0]))
+    xr = lvs.xref()
+    pairs = [cp for cp in xr.each_circuit_pair()
+             if cp.first() is not None and cp.second() is not None and
+             (circuit is None or cp.first().name.upper() == circuit.upper())]
+    if circuit is None:
+        tops = [c.name for c in lvs.netlist().each_circuit_top_down()][:1]
+        pairs = [cp for cp in pairs if cp.first().name in tops]
+    if len(pairs) != 1:
+        raise RuntimeError(f"{fs[0]}: {len(pairs)} paired top circuits")
+    probs = []
+    named = lambda n: n is not None and n.name and not n.name.startswith("$")
+    for np_ in xr.each_net_pair(pairs[0]):
+        a, b = np_.first(), np_.second()
+        pin = (a is not None and a.pin_count() > 0) or (b is not None and b.pin_count() > 0)
+        if not (pin or named(a)):
+            continue
+        na = a.name if named(a) else None
+        nb = b.name if named(b) else None
+        if na is None or nb is None or na.upper() != nb.upper():
+            probs.append(f"layout net {a.expanded_name() if a else '-'} pairs with schematic net "
+                         f"{b.expanded_name() if b else '-'}")
+    return probs
+
+
+# ---------------------------------------------------------------- the .subckt line's port order
+def port_order_problems(cdl, cell: str, declared: list[str]) -> list[str]:
+    """The kit LVS pairs a top cell's pins by name, so the order of the hand CDL's .subckt
+    line is never compared; a netlist that places the cell by position (a user's CDL or SPICE
+    top level) then joins the wrong nets.  Here the line must list exactly `declared` (the
+    cell's interface, tests/cases/<cell>.toml [interface] ports) in that order."""
+    from linkpad import netlist
+    subs = netlist.parse(Path(cdl).read_text(), str(cdl))
+    if cell not in subs:
+        return [f"{cdl}: no .SUBCKT {cell}"]
+    got = list(subs[cell].ports)
+    if [p.upper() for p in got] == [p.upper() for p in declared]:
+        return []
+    return [f"{cdl}: .SUBCKT {cell} ports {' '.join(got)}; the interface is {' '.join(declared)}"]

@@ -185,3 +185,7 @@ poweron_return_ns = {max = 1000, unit = "ns", at = ["tt@-40", "tt", "tt@125", "s
 ramp_trigger = {max = 0, unit = "", at = ["tt@-40", "tt", "tt@125", "ss@-40", "ss", "ss@125", "ff@-40", "ff", "ff@125"]}                    # 1 us power-on ramp: no trigger
 leak_a = {max = 2.62e-08, unit = "A", at = ["tt"]}     # 5x below release 1 (131 nA)
 leak_hot_a = {max = 5.2e-6, unit = "A", at = ["ff@125"]}     # 5x below release 1 (26 uA)
+
+[interface]
+# the .subckt line of the hand CDL, in order: the order a positional netlist relies on (checked by the cell LVS)
+ports = ["vdd", "vss", "iovdd", "iovss"]

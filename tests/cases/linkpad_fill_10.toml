@@ -7,3 +7,7 @@ sites = 10
 [targets]
 # the kit fillers' tie strips beside it all reach their ring bus through this cell
 untied_strips = {max = 0, unit = "strips", at = ["tt", "ss"]}
+
+[interface]
+# the .subckt line of the hand CDL, in order: the order a positional netlist relies on (checked by the cell LVS)
+ports = ["iovdd", "iovss", "vdd", "vss"]

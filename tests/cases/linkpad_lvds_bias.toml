@@ -195,3 +195,7 @@ startup_ratio = {min = 0.98, max = 1.02, unit = "", at = ["tt", "ss", "ff", "tt@
 # Start-up from the zero-current state, on the hand CDL (pre-layout: the extracted netlist's node
 # names are not stable enough to force that state): IB_TX0 current 1 us after leaving it.
 cdl_i_start_1us = {min = 85e-6, max = 115e-6, unit = "A", at = ["tt", "ss", "ff", "tt@-40", "tt@125", "ss@-40", "ss@125", "ff@-40", "ff@125"]}
+
+[interface]
+# the .subckt line of the hand CDL, in order: the order a positional netlist relies on (checked by the cell LVS)
+ports = ["IB_TX0", "IB_TX1", "IB_RX0", "IB_RX1", "iovdd", "iovss", "vdd", "vss"]

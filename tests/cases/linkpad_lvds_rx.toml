@@ -363,3 +363,7 @@ prbs7_errors_2g = {max = 0, unit = "errors", at = ["tt"]}
 prbs7_errors_1g5 = {max = 0, unit = "errors", at = ["ss", "ss@125"]}
 dcd_ps = {max = 50.0, unit = "ps", at = ["tt", "ss"]}
 power_core_1g_mw = {max = 0.5, unit = "mW", at = ["tt", "ss"]}
+
+[interface]
+# the .subckt line of the hand CDL, in order: the order a positional netlist relies on (checked by the cell LVS)
+ports = ["PADP", "PADN", "Y", "EN", "IBIAS", "iovdd", "iovss", "vdd", "vss"]

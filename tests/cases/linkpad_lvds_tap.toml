@@ -28,3 +28,7 @@ r_padn = {max = 2.0, unit = "ohm", at = ["tt", "ss"]}
 c_padp = {max = 203.6e-15, unit = "F", at = ["tt", "ss"]}
 c_padn = {max = 203.6e-15, unit = "F", at = ["tt", "ss"]}
 c_pn = {max = 116.8e-15, unit = "F", at = ["tt", "ss"]}
+
+[interface]
+# the .subckt line of the hand CDL, in order: the order a positional netlist relies on (checked by the cell LVS)
+ports = ["PADP", "PADN", "iovdd", "iovss", "vdd", "vss"]

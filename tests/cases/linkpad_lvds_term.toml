@@ -47,3 +47,7 @@ B = "PADN"
 r_diff = {min = 90.0, max = 110.0, unit = "ohm", at = ["tt", "ss", "ff", "tt@-40", "tt@125", "ss@-40", "ss@125", "ff@-40", "ff@125"]}
 r_leg_p = {min = 45.0, max = 55.0, unit = "ohm", at = ["tt", "ss", "ff", "tt@-40", "tt@125", "ss@-40", "ss@125", "ff@-40", "ff@125"]}
 r_leg_n = {min = 45.0, max = 55.0, unit = "ohm", at = ["tt", "ss", "ff", "tt@-40", "tt@125", "ss@-40", "ss@125", "ff@-40", "ff@125"]}
+
+[interface]
+# the .subckt line of the hand CDL, in order: the order a positional netlist relies on (checked by the cell LVS)
+ports = ["PADP", "PADN", "CT", "iovdd", "iovss", "vdd", "vss"]

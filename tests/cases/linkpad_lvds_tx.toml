@@ -27,3 +27,7 @@ isc = {max = 0.024, unit = "A", at = ["tt", "ss"]}
 i_off = {max = 1.0e-6, unit = "A", at = ["tt", "ss"]}      # EN low, iovdd + vdd, 27 C
 power_1g = {max = 0.03, unit = "W", at = ["tt", "ss"]}     # reported figure; bound = our budget
 logic_mismatches = {max = 0, unit = "samples", at = ["tt", "ss"]}   # extracted netlist vs Verilog model (tests/test_lvds_tx.py)
+
+[interface]
+# the .subckt line of the hand CDL, in order: the order a positional netlist relies on (checked by the cell LVS)
+ports = ["A", "EN", "IBIAS", "PADP", "PADN", "iovdd", "iovss", "vdd", "vss"]

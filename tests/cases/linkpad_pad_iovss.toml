@@ -12,3 +12,7 @@ n = 0
 
 [targets]            # one pad's wiring drops < 0.67 V at the 1.33 A HBM peak; the core sees the bus
 r_pad_bus = {max = 0.5, unit = "ohm", at = ["tt", "ss"]}
+
+[interface]
+# the .subckt line of the hand CDL, in order: the order a positional netlist relies on (checked by the cell LVS)
+ports = ["iovdd", "iovss", "vdd", "vss"]

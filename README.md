@@ -1,7 +1,9 @@
 # linkpad
 
 Pad-ring cells for IHP SG13G2, drawn by our own Python (gdstk) from one rule table and signed
-off with the kit's own decks: power-rail ESD clamps (capacitance-coupled and RC detectors, 1.2 V
+off with the kit's own decks (plus two LVS checks of ours where the kit's LVS compares nothing:
+a net without devices, which it purges, and the names of the nets it pairs; see "LVS" below):
+power-rail ESD clamps (capacitance-coupled and RC detectors, 1.2 V
 and 3.3 V), power pads and a bond pad of our own, ring fillers (2, 5, 10, 20, 50 um) and a ring
 corner of our own (a ring of linkpad cells holds no kit cell), and the LVDS set (driver, bias,
 100 ohm termination, receiver, and a pair tap that takes a pad pair to TopMetal2 at the core
@@ -44,6 +46,26 @@ Everything generated goes to `build/` (ignored): GDS, extraction, raw files, rou
 - `cells/<cell>/` hand CDL, committed LEF/Verilog/Liberty, DATASHEET.md
 - `tests/cases/<cell>.toml` each cell's parameters and target figures
 - `blocks/` OpenROAD-flow-scripts chips; `studies/` sizing studies (not product code)
+
+## LVS
+
+`python -m linkpad.cli lvs <cell>` (and tests/test_cells.py) runs, for every cell with devices,
+the kit's KLayout LVS against the hand CDL and then three checks of ours (`linkpad.cli.lvs_of`);
+a cell matches only when all four pass:
+- the kit deck purges nets that carry no device on both sides, so a ring bus that only passes
+  through a cell is never compared: a metal extraction (Metal1..TopMetal2 through the drawn
+  vias) must find no metal net with two names (net texts);
+- the kit deck pairs nets by topology, not by name, and matched linkpad_clamp_cc_lv with its
+  iovdd bus joined to the clamp's gate net: in its .lvsdb every pair whose layout net is a
+  pin or has a name must carry the same name on both sides (`linkpad.verify.lvs.pin_name_problems`);
+- the kit deck pairs top-level pins by name, so the .subckt line's order is never compared: it
+  must equal the cell's interface, `[interface] ports` in tests/cases/<cell>.toml
+  (`linkpad.verify.lvs.port_order_problems`).
+Device sizes: the kit deck compares MOS W/L and rppd/rsil w/l exactly, so one 5 nm grid step is
+past its tolerance. Damaged copies: tests/test_net_shorts.py (a bar between every pair of ring
+nets on every ring metal of every cell, a via from a bus to an inner net in six cells) and
+tests/test_lvs_setup.py (an rppd w and a MOS L one step off, every neighbouring pair of ports
+swapped in every cell's .subckt line).
 
 ## Figures not yet met
 
