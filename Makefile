@@ -38,9 +38,8 @@ report: install
 clean:
 	rm -rf build
 
-release:                           ## tag a release with the views; refused while UNMET.md holds a row
-	@rows=$$(grep -cE '^\| (linkpad_|lvds_demo) ' UNMET.md || true); \
-	if [ "$$rows" != "0" ]; then echo "release refused: UNMET.md holds $$rows row(s)"; exit 1; fi; \
+release:                           ## tag a release with the views; refused while UNMET.md holds a row (or is missing or garbled: linkpad/release.py)
+	@$(PY_BASE) -m linkpad.release UNMET.md || exit 1; \
 	test -n "$(VERSION)" || { echo "give VERSION=x.y"; exit 1; }; \
 	git diff --quiet || { echo "release refused: uncommitted changes"; exit 1; }; git tag -a v$(VERSION) -m "linkpad $(VERSION)"
 

@@ -32,6 +32,9 @@ UNMET = ROOT / "UNMET.md"
 CASES = ROOT / "tests" / "cases"
 DEFAULT_TOL = 0.02
 HEADER = ["cell", "figure", "corner", "measured", "target"]
+# UNMET.md's second table: what of the specification CI does not build or run (a cell, view,
+# corner, check or fault), each with its reason
+CHECK_HEADER = ["cell", "not run in CI", "scope", "reason"]
 
 
 class TargetError(ValueError):
