@@ -170,7 +170,7 @@ def liberty(name):
 LIB_CORNERS = ("tt", "ss")
 
 
-def liberty_texts(name, px, out_dir) -> dict | None:
+def liberty_texts(name, px, out_dir, corners=LIB_CORNERS) -> dict | None:
     """{corner: Liberty text} characterised now on the extraction px (what `liberty` writes
     into cells/; the tests compare it with the committed files); None for a family without
     timing arcs."""
@@ -178,7 +178,7 @@ def liberty_texts(name, px, out_dir) -> dict | None:
     if "liberty" not in getattr(fam, "VIEWS", ()):
         return None
     p = params(name)
-    return {c: fam.liberty(name, p, px, c, Path(out_dir) / f"lib_{c}") for c in LIB_CORNERS}
+    return {c: fam.liberty(name, p, px, c, Path(out_dir) / f"lib_{c}") for c in corners}
 
 
 def datasheet(name):

@@ -157,18 +157,41 @@ def _targets(p, figs):
     return out
 
 
+def _pex_counts(figs: dict) -> str:
+    """'<n> resistors, <n> capacitors' of the extraction a figures.json records (its wall-clock
+    seconds stay out: a committed sheet holds only what a rebuild writes again)."""
+    px = figs.get("pex")
+    if not px or "resistors" not in px or "capacitors" not in px:
+        raise ValueError("figures.json records no extraction (resistors, capacitors)")
+    return f"{px['resistors']} resistors, {px['capacitors']} capacitors"
+
+
+def sibling(cell: str) -> str:
+    """The clamp of the other detector at the same voltage (cc <-> rc)."""
+    return cell.replace("_cc_", "_rc_") if "_cc_" in cell else cell.replace("_rc_", "_cc_")
+
+
 def datasheet(cell: str) -> str:
+    """The clamp's DATASHEET.md text from this build's files: build/<cell>/figures.json and
+    layout.json, the sibling's layout.json, build/kit_<domain>.json (`make all`)."""
+    p = P.load(ROOT / "tests" / "cases" / f"{cell}.toml")
+    dom = "hv" if p["cell"]["hv"] else "lv"
+    sib_f, kit_f = BUILD / sibling(cell) / "layout.json", BUILD / f"kit_{dom}.json"
+    return datasheet_text(cell, json.loads((BUILD / cell / "figures.json").read_text()),
+                          json.loads((BUILD / cell / "layout.json").read_text()),
+                          json.loads(sib_f.read_text()) if sib_f.exists() else None,
+                          json.loads(kit_f.read_text())["figures"] if kit_f.exists() else None)
+
+
+def datasheet_text(cell: str, figs: dict, lay: dict, sib_lay: dict | None, kit: dict | None) -> str:
+    """The text from figs ({"figures": ..., "pex": {resistors, capacitors}}), the cell's and its
+    sibling's layout facts (the drawing's info) and the kit clamp's figures (None: no rows)."""
     from linkpad.sim import clamp as S
     from linkpad.sim.ngspice import corner_text
     p = P.load(ROOT / "tests" / "cases" / f"{cell}.toml")
-    figs = json.loads((BUILD / cell / "figures.json").read_text())
     fig = figs["figures"]
-    lay = json.loads((BUILD / cell / "layout.json").read_text())
     hv = p["cell"]["hv"]
     dom = "hv" if hv else "lv"
-    sib = cell.replace("_cc_", "_rc_") if "_cc_" in cell else cell.replace("_rc_", "_cc_")
-    sib_lay = BUILD / sib / "layout.json"
-    kitf = BUILD / f"kit_{dom}.json"
     rail, gnd = p["cell"]["rail"], p["cell"]["gnd"]
     lim, src = S.DOMAINS[dom]["limit"], S.DOMAINS[dom]["limit_src"]
     out = [f"# {cell}", "",
@@ -180,15 +203,14 @@ def datasheet(cell: str) -> str:
            f"Cell area {lay['cell_area_um2']:.0f} um^2; detector (everything but the main clamp): "
            f"{lay['detector_area_um2']:.0f} um^2 as placed (band with its wiring tracks), "
            f"{lay['detector_devices_um2']:.0f} um^2 of devices (sum of device boxes, cap plate included)."]
-    if sib_lay.exists():
-        s = json.loads(sib_lay.read_text())
+    if sib_lay is not None:
+        s = sib_lay
         cc, rc = (lay, s) if "_cc_" in cell else (s, lay)
         out.append(f"Detector area, cc / rc: as placed {cc['detector_area_um2']:.0f} / "
                    f"{rc['detector_area_um2']:.0f} um^2 = "
                    f"{100 * cc['detector_area_um2'] / rc['detector_area_um2']:.0f} %; devices "
                    f"{cc['detector_devices_um2']:.0f} / {rc['detector_devices_um2']:.0f} um^2 = "
                    f"{100 * cc['detector_devices_um2'] / rc['detector_devices_um2']:.0f} % (target <= 25 %).")
-    kit = json.loads(kitf.read_text())["figures"] if kitf.exists() else None
     kname = f"kit {KIT_NAME[dom]} (pre-layout)"
     fast = [c for c in _order(fig.get("ontime_ns", {}))]
     grid = _order(fig.get("leak_a", {}))
@@ -228,7 +250,8 @@ def datasheet(cell: str) -> str:
                            and "+-(" + " + ".join(x for x in ((f"{r * 100:g} %" if r else ""), (f"{a:g}" if a else "")) if x) + ")"
                            or "exact") for k, (r, a) in TOL.items()) + ".",
             f"- Seed paper clamp (130 nm, 1.2 V): about {SEED_ONTIME_NS} ns on-time.",
-            "", f"Extraction: {figs.get('pex', {})}. Regenerate: `make all` (kit rows: `python -m linkpad.cli kit`).", ""]
+            "", f"Extraction: Magic, R and C, {_pex_counts(figs)}. Regenerate: `make all` (kit rows: "
+                "`python -m linkpad.cli kit`).", ""]
     return "\n".join(out)
 
 
@@ -239,18 +262,18 @@ def primitives() -> str:
              "(`run_drc.py --no_density`, recommended rules on), kit KLayout LVS against the hand CDL in "
              "the case, Magic extraction (R and C) and an ngspice figure at tt and ss on the extracted "
              "netlist next to the same figure on the CDL.", "",
-             "| case | DRC markers | LVS | figure tt: extracted / schematic | ss | DRC s | LVS s | PEX s |",
-             "|---|---|---|---|---|---|---|---|"]
+             "| case | DRC markers | LVS | figure tt: extracted / schematic | ss |",
+             "|---|---|---|---|---|"]
     for f in res:
         r = json.loads(f.read_text())
         def fig(c):
             if f"pex_{c}" not in r:
                 return "-"
             return f"{r[f'pex_{c}']:.4g} / {r[f'sch_{c}']:.4g}"
-        lines.append(f"| {r['id']} | {r['drc']} | {r.get('lvs', '-')} | {fig('tt')} | {fig('ss')} | "
-                     f"{r.get('t_drc', 0):.1f} | {r.get('t_lvs', 0):.1f} | {r.get('t_pex', 0):.1f} |")
+        lines.append(f"| {r['id']} | {r['drc']} | {r.get('lvs', '-')} | {fig('tt')} | {fig('ss')} |")
     lines += ["", "Figures: MOS drain current (A) at |Vgs| = |Vds| = 1.2 V (lv) / 3.3 V (hv); resistor "
-              "value (ohm) at 1 V; cap_cmim value (F) at 1 MHz. Times are one run on the build machine.", ""]
+              "value (ohm) at 1 V; cap_cmim value (F) at 1 MHz. (Run times are not written here: a "
+              "committed file holds only what a rebuild writes again.)", ""]
     return "\n".join(lines)
 
 

@@ -31,6 +31,11 @@ def lvs(cell):
     return cached(f"lvs_{cell}", lambda: cli.lvs_of(cell, built(cell), BUILD / "cells" / cell / "lvs").__dict__)
 
 
+def origin(cell):
+    """(kit cells equal to the cell, kit cells compared): the originality XOR, once per run."""
+    return tuple(cached(f"origin_{cell}", lambda: list(equal_kit_cells(built(cell), cell))))
+
+
 @pytest.mark.parametrize("cell", grouped(CELLS))
 def test_drc_clean_recommended_and_antenna(cell):
     r = drc(cell)
@@ -44,7 +49,7 @@ def test_lvs_match(cell):
 
 @pytest.mark.parametrize("cell", grouped(CELLS))
 def test_not_a_kit_cell(cell):
-    same, n = equal_kit_cells(built(cell), cell)
+    same, n = origin(cell)
     assert same == [] and n > 100
 
 

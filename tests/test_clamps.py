@@ -82,17 +82,10 @@ def test_rows_beyond_latchup_reach_refused(tmp_path):
 
 
 # ---- measured figures (Magic extraction with R and C), re-measured against the datasheet
-# The datasheet (make all) holds every figure on its corner grid; the tests re-measure every
-# figure, each at the corner where it is sharpest against its target (release-2 grid):
-#   pulse (on-time, dips, rail) at tt: the shorter on-time of the cc cells (cc_lv 706 vs 1001 ns);
-#   1.33 A and the whole HBM at ss: the slow corner's higher rail;
-#   leakage, power-on return and the 1 us ramp at ff@125: the most leakage and the easiest
-#   trigger (cc_hv gate 1.04 V against 0.46 V) -- the cold corners' "> window" returns are the
-#   same bench at another temperature.
-# One bench process at a time per test worker (pytest -n supplies the parallelism).
-REMEASURE = ((("tt",), ("pulse",)), (("ss",), ("iforce", "hbm")), (("ff@125",), S.GRID))
-
-
+# The datasheet (make all) holds every figure on its corner grid; the tests re-measure the whole
+# grid of the clamps in REMEASURED (tests/test_committed.py's run: the family's benches at every
+# corner the targets name, once per test run) and compare every printed figure at its stated
+# tolerance here (and the whole sheet's text there).
 def pex(cell):
     """One extraction per cell, shared by every test of the session (per worker)."""
     def run():
@@ -102,15 +95,8 @@ def pex(cell):
 
 
 def figures(cell):
-    def run():
-        p = P.load(ROOT / "tests" / "cases" / f"{cell}.toml")
-        out = {}
-        for corners, tests in REMEASURE:
-            r = CM.measure(p, pex(cell), BUILD / "t_clamps" / cell / "meas", corners, tests, workers=1)
-            for k, per in r.items():
-                out.setdefault(k, {}).update(per)
-        return out
-    return cached(f"fig_{cell}", run)
+    from test_committed import clamp_grid
+    return clamp_grid(cell)
 
 
 def same(k, v, want) -> bool:
@@ -140,21 +126,15 @@ def printed_rows(cell):
     return report.table_rows((ROOT / "cells" / cell / "DATASHEET.md").read_text(), cell)
 
 
-# Re-measured here: the cc clamps.  rc_lv's extracted transients now finish (~2 min on 2 cores,
-# one OpenMP thread per ngspice run, the runner's .spiceinit written atomically) and its grid is
-# in its DATASHEET.md, audited against the targets like the others; but its tt `dips` and
-# `pulse_rail_v` are not reproducible from one extraction to the next (the RC detector
-# oscillates while clamping: dips 1 / 0, rail 2.02 / 2.10 V on two extractions of the same GDS,
-# studies/clamp/README.md), so a re-measure against the printed value would pass or fail by
-# chance.  It joins this list when the detector is fixed (issue 9, left open with those
-# figures); rc_hv likewise (55/56 dips).
-REMEASURED = [c for c in CELLS if "_cc_" in c]
+# Re-measured here: the clamps of tests/test_committed.CLAMPS_REMEASURED (the others stand in
+# UNMET.md's table of checks not run in CI, with the reason).
+from test_committed import CLAMPS_REMEASURED as REMEASURED  # noqa: E402
 
 
 @pytest.mark.parametrize("cell", grouped(REMEASURED))
 def test_datasheet_figures_remeasured(cell):
-    """Every figure the tests re-measure (REMEASURE corners) is the datasheet's, at its
-    stated tolerance (report.TOL)."""
+    """Every figure of the re-measured grid (every corner the targets name) is the
+    datasheet's, at its stated tolerance (report.TOL)."""
     fig = figures(cell)
     printed = printed_rows(cell)
     assert printed, "datasheet has no rows for the cell: run make all"

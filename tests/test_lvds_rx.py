@@ -1,7 +1,8 @@
 """linkpad_lvds_rx: kit DRC (recommended + antenna) and LVS, the extracted netlist against the
-Verilog model on the same vectors (tt and ss), the Liberty arcs (OpenSTA reads them; one
-arc re-simulated), with the damaged twins each check must catch: a spacing cut, a preamp
-input contact removed, PADP/PADN swapped, an inverted model, a halved-delay Liberty.
+Verilog model on the same vectors (tt and ss), the Liberty (OpenSTA reads it; its tables
+against a fresh characterisation are tests/test_committed.py's), the static thresholds against
+slow ramps, with the damaged twins each check must catch: a spacing cut, a preamp input
+contact removed, PADP/PADN swapped, an inverted model, a halved-delay Liberty, a fast ramp.
 One build, one extraction and one DRC run (clean cell and spacing-cut twin together) are
 shared by the tests."""
 import re
@@ -22,7 +23,6 @@ CELL = "linkpad_lvds_rx"
 D = BUILD / "t_lvds_rx"
 GROUP = pytest.mark.xdist_group(CELL)
 CDL = ROOT / "cells" / CELL / f"{CELL}.cdl"
-ARC_TOL = 0.10          # Liberty arc re-simulated within 10 % (issue 12)
 SPACING_CUT = 0.1       # um: the damaged twin's added Metal2 sits this far from a drawn one (< Mn.b)
 
 
@@ -191,32 +191,16 @@ def test_liberty_read_by_opensta(corner):
     assert sta_reads(ROOT / "cells" / CELL / f"{CELL}_{corner}.lib")
 
 
-def arc_resim():
-    """PADP -> Y cell_rise at the first (slew, load) point, re-simulated at tt."""
-    def run():
-        j = S.arc_job(_dut(), "tt", S.LIB_TEMP["tt"], "PADP", S.LIB_SLEWS[0] * 1e-9,
-                      S.LIB_LOADS[0] * 1e-12, D / "arc")
-        S.run_jobs([j])
-        return S.arc_eval(f"{j[1]}/{j[3]}", j[4], j[5])["cell_rise"] * 1e9
-    return cached("lvds_rx_arc", run)
-
-
-def arc_agrees(lib_text):
-    from linkpad.views.liberty import lookup
-    v = lookup(lib_text, CELL, "Y", "PADP", "cell_rise", S.LIB_SLEWS[0], S.LIB_LOADS[0])
-    return abs(v - arc_resim()) <= ARC_TOL * arc_resim()
-
-
-@GROUP
-def test_liberty_arc_resimulated_within_10_percent():
-    assert arc_agrees(_lib("tt"))
-
-
 @GROUP
 def test_liberty_halved_delay_is_caught():
+    """A copy of the tt Liberty with PADP -> Y cell_rise halved differs from a fresh
+    characterisation (tests/test_committed.py compares every table of both corners; the
+    independent bench of tests/test_liberty_independent.py checks each entry type)."""
+    from test_committed import fresh_lib
     from linkpad.views.liberty import scale_table
+    from linkpad.views.textdiff import differences
     bad = scale_table(_lib("tt"), CELL, "Y", "PADP", "cell_rise", 0.5)
-    assert not arc_agrees(bad)
+    assert differences(bad, fresh_lib(CELL, "tt"))
 
 
 # ------------------------------------------------------------------ thresholds: static, not a ramp's lag

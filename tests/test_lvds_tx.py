@@ -206,30 +206,15 @@ def test_liberty_reads_in_opensta(corner):
     assert r.returncode == 0 and "Error" not in log and "A -> PADP" in log, log
 
 
-def _arc_check(text):
-    """Re-simulate the A->PADP arcs at one grid point (tt) and compare with the table."""
-    d = fam.dut(_pex())
-    s, c = fam.SLEWS[1], fam.LOADS[1]
-    sim = cached(f"{CELL}_char_tt", lambda: {"|".join(k): v for k, v in
-                                             lvds.char_point(d, "tt", s, c, OUT / "char").items()})
-    errs = []
-    for table in ("cell_rise", "cell_fall"):
-        v_sim = sim["|".join(("PADP", "A", "combinational", table))] * 1e9
-        v_tab = lib.lookup(text, CELL, "PADP", "A", table, s * 1e9, c * 1e12, "combinational")
-        errs.append(abs(v_tab - v_sim) / v_sim)
-    return errs
-
-
-def test_liberty_arc_resimulated():
-    text = (ROOT / "cells" / CELL / f"{CELL}_tt.lib").read_text()
-    errs = _arc_check(text)
-    assert max(errs) <= 0.10, errs
-
-
 def test_liberty_halved_delay_damage():
+    """A copy of the tt Liberty with A -> PADP cell_rise halved differs from a fresh
+    characterisation (tests/test_committed.py: every table of both corners is compared there;
+    the independent bench of tests/test_liberty_independent.py checks each entry type)."""
+    from test_committed import fresh_lib
+    from linkpad.views.textdiff import differences
     text = (ROOT / "cells" / CELL / f"{CELL}_tt.lib").read_text()
     bad = lib.scale_table(text, CELL, "PADP", "A", "cell_rise", 0.5, "combinational")
-    assert max(_arc_check(bad)) > 0.10
+    assert differences(bad, fresh_lib(CELL, "tt"))
 
 
 # ------------------------------------------------------------------ ring fit

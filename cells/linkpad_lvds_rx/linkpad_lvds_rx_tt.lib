@@ -31,7 +31,7 @@ library (linkpad_lvds_rx_tt) {
     index_2 ("1, 2");
   }
   cell (linkpad_lvds_rx) {
-    /* LVDS receiver; PADP/PADN a differential pair (arcs: one pin switches, the other at 1.2 V, swing +-0.35 V); IBIAS and supplies not modelled */
+    /* LVDS receiver; PADP/PADN a differential pair (arcs: one pin switches, the other at 1.2 V, swing +-0.35 V); IBIAS and supplies not modelled; PADP/PADN capacitance small-signal at 1 MHz at the arcs' levels, EN's the charge of a full 0 -> vdd edge over vdd, mean of both edges */
     area : 28800;
     pad_cell : true;
     cell_leakage_power : 0;
@@ -47,7 +47,7 @@ library (linkpad_lvds_rx_tt) {
     }
     pin (EN) {
       direction : input;
-      capacitance : 0.0708;
+      capacitance : 0.0747;
     }
     pin (IBIAS) {
       direction : input;

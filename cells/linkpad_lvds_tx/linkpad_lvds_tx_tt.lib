@@ -31,17 +31,17 @@ library (linkpad_lvds_tx_tt) {
     index_2 ("1, 2");
   }
   cell (linkpad_lvds_tx) {
-    /* characterised on the Magic-extracted netlist (kit ESD models added); each pad loaded by its pin capacitance plus 100 ohm across PADP-PADN */
+    /* characterised on the Magic-extracted netlist (kit ESD models added); each pad loaded by its pin capacitance plus 100 ohm across PADP-PADN; A and EN capacitance: the charge of a full 0 -> vdd edge over vdd, mean of both edges (input_caps) */
     area : 28800;
     pad_cell : true;
     cell_leakage_power : 5.166;
     pin (A) {
       direction : input;
-      capacitance : 0.3539;
+      capacitance : 0.1815;
     }
     pin (EN) {
       direction : input;
-      capacitance : 0.156;
+      capacitance : 0.16;
     }
     pin (IBIAS) {
       direction : input;

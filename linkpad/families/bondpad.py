@@ -101,11 +101,11 @@ def write_models(figs: dict, d: Path | None = None) -> dict:
 
 
 def datasheet(top: Cell, p, figs: dict, meta: dict) -> str:
-    """One page; writes the SPICE models of this run's figures beside it (write_models)."""
+    """One page (the cli `datasheet` step writes the SPICE models of the same figures beside
+    it: write_models)."""
     from linkpad import targets
     from linkpad.rules import rule
     from linkpad.sim.ngspice import corner_text
-    write_models(figs)
     corners = [c for c in ("tt", "ss", "ff") if c in figs["r_series_m2"]]
     w, h = bp.size()
     op = bp.opening()

@@ -234,23 +234,42 @@ def characterise(d, corner: str, out_dir, slews=SLEWS, loads=LOADS, reuse=False)
             for k, v in pts.items()}
 
 
+CAP_EDGE = SLEWS[0] / 0.6              # s, 0-100 % of the pin's edge: the tables' first input transition
+CAP_SETTLE = 5e-9                      # s after an edge over which the pin's charge is summed
+
+
 def input_caps(d, corner: str, out_dir) -> dict:
-    """Input capacitance of A and EN (pF): AC current into the pin at 100 MHz, bias 0.6 V."""
+    """Input capacitance of A and EN (pF) as Liberty's `capacitance` is used (the load the
+    pin puts on the net that drives it): the charge the pin's source delivers over a full
+    0 -> vdd edge and back (CAP_EDGE, summed CAP_SETTLE past each edge), divided by vdd, the
+    mean of the rising and the falling edge; the other input held at vdd, pads loaded as in
+    the tables (first load, 100 ohm across).  A small-signal capacitance at mid-rail would
+    count the input stage's Miller gain at its switching point (0.35 pF for A at 100 MHz)."""
     out = {}
+    t0, ramp, vdd = 2e-9, CAP_EDGE, lvds.VDD_CORE
+    pwl = (f"PWL(0 0 {t0:.4e} 0 {t0 + ramp:.4e} {vdd} {t0 + ramp + CAP_SETTLE:.4e} {vdd} "
+           f"{t0 + 2 * ramp + CAP_SETTLE:.4e} 0)")
+    t_end = t0 + 2 * (ramp + CAP_SETTLE)
+    load = f"Cp padp 0 {LOADS[0]:g}\nCn padn 0 {LOADS[0]:g}\nRt padp padn {lvds.R_TERM:g}"
     for pin in ("A", "EN"):
-        other = "EN" if pin == "A" else "A"
-        srcs = {pin: "0.6", other: f"{lvds.VDD_CORE}"}
-        body = lvds._head(d, srcs["A"], srcs["EN"])
-        body = body.replace(f"V{pin.lower()} {pin.lower()} 0 0.6", f"V{pin.lower()} {pin.lower()} 0 dc 0.6 ac 1")
+        srcs = {pin: pwl, ("EN" if pin == "A" else "A"): f"{vdd}"}
+        body = lvds._head(d, srcs["A"], srcs["EN"], load=load)
         name = f"cin_{pin}_{corner}"
+        v = pin.lower()
         deck = "\n".join([f"* {name}", lvds.model_lines(corner), ".global sub!", ".option rshunt=1e15",
-                          f".option {lvds.OPTIONS}", body, ".control", "ac lin 1 100e6 100e6",
-                          f"let c = -imag(i(v{pin.lower()}))/(2*pi*100e6)", "print c", ".endc", ".end"])
-        _, log = lvds.run_ngspice(deck, Path(out_dir) / "cin", name)
-        m = re.search(r"^c\s*=\s*([-+0-9.eE]+)", log, re.M)
-        if not m:
-            raise RuntimeError(f"{name}: no capacitance")
-        out[pin] = float(m.group(1)) * 1e12
+                          f".option {lvds.OPTIONS}", body, ".control", f"tran 2p {t_end:.4e}",
+                          f"meas tran q_rise integ i(v{v}) from={t0:.4e} to={t0 + ramp + CAP_SETTLE:.4e}",
+                          f"meas tran q_fall integ i(v{v}) from={t0 + ramp + CAP_SETTLE:.4e} to={t_end:.4e}",
+                          ".endc", ".end"])
+        vals, _ = lvds.run_ngspice(deck, Path(out_dir) / "cin", name)
+        if "q_rise" not in vals or "q_fall" not in vals:
+            raise RuntimeError(f"{name}: no charge measured")
+        # a source's current flows out of its + node into the circuit as -i: charging the pin
+        # on the rising edge is a negative i(v); the falling edge gives it back
+        c_rise, c_fall = -vals["q_rise"] / vdd, vals["q_fall"] / vdd
+        if c_rise <= 0 or c_fall <= 0:
+            raise RuntimeError(f"{name}: charge of the wrong sign ({c_rise:g}, {c_fall:g} F)")
+        out[pin] = (c_rise + c_fall) / 2 * 1e12
     return out
 
 
@@ -272,7 +291,9 @@ def liberty_text(cell_name: str, corner: str, tables: dict, caps: dict, leak_w: 
     from linkpad.sim.ngspice import corner_text
     cell = L.LibCell(cell_name, area, pins, leakage=leak_w * 1e9, pad_cell=True,
                      comment="characterised on the Magic-extracted netlist (kit ESD models added); "
-                             "each pad loaded by its pin capacitance plus 100 ohm across PADP-PADN")
+                             "each pad loaded by its pin capacitance plus 100 ohm across PADP-PADN; "
+                             "A and EN capacitance: the charge of a full 0 -> vdd edge over vdd, mean "
+                             "of both edges (input_caps)")
     return L.library(f"{cell_name}_{corner}", [cell], lvds.VDD_CORE, 27.0, corner,
                      comment=f"{cell_name} {corner} 27 C; corners: {corner_text()}")
 

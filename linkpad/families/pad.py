@@ -562,7 +562,7 @@ def datasheet(top: Cell, p, figs: dict, meta: dict) -> str:
                   f"out of `{gnd}`, clamp `{CLAMP[net]}` on the buses between them):", "",
                   "| corner | at the clamp = on the buses, what the core sees (V) | drop in both pads' wiring (V) "
                   "| at the bond pads (V) |", "|---|---|---|---|"]
-        gfigs = cli.measure(gnd)
+        gfigs = meta.get("ground_figs") or cli.measure(gnd)     # the tests pass their own run's
         for c in corners:
             vc = clamp_rail(CLAMP[net], c)
             dv = HBM_PEAK * (figs["r_pad_bus"][c] + gfigs["r_pad_bus"][c])

@@ -471,15 +471,49 @@ def arc_eval(path, arc, mid) -> dict:
 
 
 def pin_cap_job(dut, corner, temp, run_dir, f=1e6):
-    """Small-signal capacitance of the input pins (AC at f, the other pins biased as in use)."""
+    """Small-signal capacitance of the pads (AC at f, the pads at the arcs' levels: PADP at
+    VCM + VID/2, PADN at VCM - VID/2, EN high): what a pad puts on its net about its
+    operating point."""
     body = supplies() + [f"Vp padp 0 {VCM_ARC + VID_ARC / 2} ac 0", f"Vn padn 0 {VCM_ARC - VID_ARC / 2} ac 0"]
     ctrl = []
-    for pin, src in (("PADP", "vp"), ("PADN", "vn"), ("EN", "ven")):
+    for pin, src in (("PADP", "vp"), ("PADN", "vn")):
         ctrl += [f"alter {src} ac=1", f"ac lin 1 {f:g} {f:g}",
                  f"let c_{pin.lower()} = abs(imag(i({src})))/(2*pi*{f:g})", f"print c_{pin.lower()}",
                  f"alter {src} ac=0"]
     name = f"cap_{corner}_{temp:g}".replace("-", "m")
     return (_deck(dut, corner, temp, body, ctrl), run_dir, name, None)
+
+
+CAP_EDGE = 0.05e-9 / 0.6     # s, 0-100 % of EN's edge: the tables' first input transition
+CAP_SETTLE = 5e-9            # s after an edge over which EN's charge is summed
+
+
+def en_cap_job(dut, corner, temp, run_dir):
+    """EN's capacitance as Liberty uses it (the load on the net that drives it): the charge
+    EN's source delivers over a full 0 -> vdd edge and back (CAP_EDGE, summed CAP_SETTLE past
+    each edge) over vdd, the mean of both edges; pads at the arcs' levels (PADP > PADN)."""
+    t0, r = 2e-9, CAP_EDGE
+    pwl = (f"pwl(0 0 {t0:.4e} 0 {t0 + r:.4e} {VDD} {t0 + r + CAP_SETTLE:.4e} {VDD} "
+           f"{t0 + 2 * r + CAP_SETTLE:.4e} 0)")
+    t_end = t0 + 2 * (r + CAP_SETTLE)
+    body = supplies(en=f"Ven en 0 {pwl}") + [f"Vp padp 0 {VCM_ARC + VID_ARC / 2}",
+                                              f"Vn padn 0 {VCM_ARC - VID_ARC / 2}"]
+    ctrl = [f"tran 2p {t_end:.4e}",
+            f"meas tran q_rise integ i(ven) from={t0:.4e} to={t0 + r + CAP_SETTLE:.4e}",
+            f"meas tran q_fall integ i(ven) from={t0 + r + CAP_SETTLE:.4e} to={t_end:.4e}"]
+    name = f"cap_en_{corner}_{temp:g}".replace("-", "m")
+    return (_deck(dut, corner, temp, body, ctrl), run_dir, name, None)
+
+
+def en_cap(vals: dict) -> float:
+    """EN's capacitance (F) from en_cap_job's measures: a source's current into the circuit
+    is -i(v), so charging EN on the rising edge reads negative."""
+    if "q_rise" not in vals or "q_fall" not in vals:
+        raise RuntimeError("EN capacitance: no charge measured")
+    c_rise, c_fall = -vals["q_rise"] / VDD, vals["q_fall"] / VDD
+    if c_rise <= 0 or c_fall <= 0:
+        raise RuntimeError(f"EN capacitance: charge of the wrong sign ({c_rise:g}, {c_fall:g} F)")
+    return (c_rise + c_fall) / 2
 
 
 # ================================================================== family figures, Liberty, vectors
@@ -591,11 +625,15 @@ def characterise_arcs(dut, corner, temp, out_dir, slews=LIB_SLEWS, loads=LIB_LOA
 
 
 def pin_caps(dut, corner, temp, out_dir) -> dict:
+    """{pin: pF}: the pads small-signal at their operating point (pin_cap_job), EN by the
+    charge of a full edge (en_cap_job)."""
     S = sys.modules[__name__]
-    from linkpad.sim.ngspice import run_ngspice
-    d, rd, name, _ = S.pin_cap_job(dut, corner, temp, out_dir)
-    v, _ = run_ngspice(d, rd, name)
-    return {p: v[f"c_{p.lower()}"] * 1e12 for p in ("PADP", "PADN", "EN")}
+    from linkpad.sim.ngspice import run_many
+    jobs = [S.pin_cap_job(dut, corner, temp, out_dir), S.en_cap_job(dut, corner, temp, out_dir)]
+    (v, _), (e, _) = run_many([j[:3] for j in jobs])
+    out = {p: v[f"c_{p.lower()}"] * 1e12 for p in ("PADP", "PADN")}
+    out["EN"] = S.en_cap(e) * 1e12
+    return out
 
 
 def liberty(cell, p, pex, corner, out_dir, dut=None) -> str:
@@ -622,7 +660,8 @@ def liberty(cell, p, pex, corner, out_dir, dut=None) -> str:
     c = LibCell(cell, p["cell"]["sites"] * f.site_w * f.height, pins_, pad_cell=True,
                 comment="LVDS receiver; PADP/PADN a differential pair (arcs: one pin switches, "
                         f"the other at {S.VCM_ARC} V, swing +-{S.VID_ARC} V); IBIAS and "
-                        "supplies not modelled")
+                        "supplies not modelled; PADP/PADN capacitance small-signal at 1 MHz at the "
+                        "arcs' levels, EN's the charge of a full 0 -> vdd edge over vdd, mean of both edges")
     return library(f"{cell}_{corner}", [c], S.VDD, temp, corner,
                    comment=f"{cell} at {corner} {temp:g} C, iovdd {S.VIO} V, vdd {S.VDD} V; "
                            "characterised on the Magic-extracted netlist")
@@ -806,36 +845,43 @@ def characterise(cell="linkpad_lvds_rx", corners=("tt", "ss"), temps=(-40.0, 27.
     (27 C), eyes at the receiver's input (die pads) and output (Y) at the target rates, and
     the rsil low-pass's cost (the same receiver with each rsil shorted: max rate, AC -3 dB
     at the preamp gates, ringing of a driver edge through the package)."""
-    from linkpad import cli, targets
-    from linkpad.sim.lvds import eye, eye_svg
+    from linkpad import cli
     from linkpad.verify.pex import run_pex
-    import numpy as np
     p = cli.params(cell)
     b = cli.BUILD / cell
     px = run_pex(cli.gds(cell), cell, b / "pex")
+    keys = [f"{c}@{t:g}" if t != 27.0 else c for c in corners for t in temps]
+    figures = measure(cell, p, px, b / "ch", keys)
+    out = sheet_data(cell, p, px, figures, b / "ch", b / "ch", b, corners)
+    (b / "characterise.json").write_text(json.dumps(out, indent=1, default=str))
+    return out
+
+
+def sheet_data(cell, p, px, figures, meas_dir, run_dir, pic_dir, corners=("tt", "ss")) -> dict:
+    """Everything the datasheet prints beside `figures` (measure's, whose PRBS runs lie in
+    meas_dir): the max-rate search with the rsil and with it shorted, the AC and step runs,
+    the eyes and the targets; runs into run_dir, eye pictures into pic_dir."""
+    from linkpad import targets
     dut = dut_of(cell, p, px)
     dsr = dut_of(cell, p, px, short_rsil=True)
-    keys = [f"{c}@{t:g}" if t != 27.0 else c for c in corners for t in temps]
-    out = {"figures": measure(cell, p, px, b / "ch", keys),
-           "pex": {"resistors": px.n_r, "capacitors": px.n_c}}
+    out = {"figures": figures, "pex": {"resistors": px.n_r, "capacitors": px.n_c}}
     for c in corners:
         for name, d in (("rsil", dut), ("shorted", dsr)):
-            best, res = max_rate(d, c, 27.0, b / "ch", RATES[c], tag=f"_{name}")
+            best, res = max_rate(d, c, 27.0, run_dir, RATES[c], tag=f"_{name}")
             out.setdefault("max_rate_gbps", {}).setdefault(name, {})[c] = best / 1e9 if best else None
             out.setdefault("rate_sweep", {}).setdefault(name, {})[c] = {f"{r / 1e9:g}": v for r, v in res.items()}
     nodes = input_nodes(px.netlist)
     for c in corners:
-        jobs = [f(d, c, 27.0, b / "ch", nodes, tag=f"_{name}") for name, d in (("rsil", dut), ("shorted", dsr))
+        jobs = [f(d, c, 27.0, run_dir, nodes, tag=f"_{name}") for name, d in (("rsil", dut), ("shorted", dsr))
                 for f in (ac_job, step_job)]
         run_jobs(jobs)
         for k, (name, kind) in enumerate([(n, f) for n in ("rsil", "shorted") for f in ("ac", "step")]):
             ev = ac_eval if kind == "ac" else step_eval
             out.setdefault(kind, {}).setdefault(name, {})[c] = ev(Path(jobs[k][1]) / jobs[k][3])
-    out["eye"] = eyes(cell, out["figures"], b / "ch", b)
+    out["eye"] = eyes(cell, figures, meas_dir, pic_dir)
     out["targets"] = [(r.figure, r.corner, r.measured, r.target.text() if r.target else "", r.met)
-                      for r in targets.compare(cell, out["figures"])]
-    (b / "characterise.json").write_text(json.dumps(out, indent=1, default=str))
-    return out
+                      for r in targets.compare(cell, figures)]
+    return json.loads(json.dumps(out, default=str))      # as the datasheet reads it back
 
 
 def eyes(cell, figures, ch_dir, pic_dir) -> dict:

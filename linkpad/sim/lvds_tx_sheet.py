@@ -15,7 +15,8 @@ SCAN = {"tt": (1.0e9, 1.5e9, 2.0e9, 2.5e9, 3.0e9, 3.5e9), "ss": (1.0e9, 1.5e9, 2
 
 
 def max_rate(d, corner, rates, out):
-    """Highest rate of the list whose PRBS-7 eye meets the targets (>= 100 mV, >= 0.5 UI)."""
+    """Highest rate of the list whose PRBS-7 eye meets the targets (>= 100 mV, >= 0.5 UI),
+    scanning up from the lowest and stopping at the first that does not."""
     best, rows = None, []
     for r in rates:
         e = lvds.prbs_run(d, corner, 27.0, r, out / "scan", svg=out / f"eye_{corner}_{r / 1e9:g}G.svg")
@@ -27,18 +28,13 @@ def max_rate(d, corner, rates, out):
     return best, rows
 
 
-_memo = {}
-_prbs = lvds.prbs_run
-
-
-def _prbs_memo(d, corner, temp, rate, run_dir, **kw):
-    """One PRBS run per (corner, temperature, rate): measure() and the scan share them."""
-    k = (corner, temp, rate)
-    if k not in _memo:
-        _memo[k] = _prbs(d, corner, temp, rate, run_dir, **kw)
-    return _memo[k]
-
-
+def scan(pex, out) -> dict:
+    """The rate scan at tt and ss on the extraction pex, runs under out: the figures the sheet
+    adds to the family's (max_rate, _scan)."""
+    d = fam.dut(pex)
+    sc = {k: max_rate(d, k, SCAN[k], Path(out)) for k in ("tt", "ss")}
+    return {"max_rate": {k: v[0] for k, v in sc.items()},
+            "_scan": {k: [(r, e) for r, e in v[1]] for k, v in sc.items()}}
 
 
 def fmt(v, unit):
@@ -89,12 +85,6 @@ def text(fig, p, c) -> str:
     return "\n".join(L)
 
 
-def sheet(top, p, figs, pex) -> str:
+def sheet(top, p, figs, pex, out=None) -> str:
     """The datasheet text: the family's figures plus the rate scan (max_rate) at tt and ss."""
-    lvds.prbs_run = _prbs_memo
-    fig = dict(figs)
-    d = fam.dut(pex)
-    scan = {k: max_rate(d, k, SCAN[k], B / "meas") for k in ("tt", "ss")}
-    fig["max_rate"] = {k: v[0] for k, v in scan.items()}
-    fig["_scan"] = {k: [(r, e) for r, e in v[1]] for k, v in scan.items()}
-    return text(fig, p, top)
+    return text({**figs, **scan(pex, out or B / "meas")}, p, top)

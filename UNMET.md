@@ -1,7 +1,8 @@
 # Figures not yet met
 
 The one list (see linkpad/targets.py). `.ci/run` prints it; the suite fails on a miss
-not listed here, or on a listed row that is met. No release is tagged while it holds a row.
+not listed here, or on a listed row that is met. No release is tagged while it holds a row
+of either table (linkpad/release.py).
 
 | cell | figure | corner | measured | target |
 |---|---|---|---|---|
@@ -36,3 +37,10 @@ not listed here, or on a listed row that is met. No release is tagged while it h
 | lvds_demo | sta_setup_slack_ns | ss | -0.347 | >= 0 ns |
 | lvds_demo | sta_rate_gbps | tt | 0.55 | >= 2 Gb/s |
 | lvds_demo | sta_rate_gbps | ss | 0.426 | >= 1.5 Gb/s |
+
+Checks of the specification that CI (`make test`) does not run, each with its reason:
+
+| cell | not run in CI | scope | reason |
+|---|---|---|---|
+| linkpad_clamp_rc_hv | DATASHEET.md re-measured and compared | every figure, the kit rows | its benches at the datasheet's grid: the ff pulse and HBM transients alone ran 6 and 7.4 min on one core (python -m linkpad.cli measure, tree f6e38fd, 2026-12-17; the grid was stopped at 14 min); `make all` writes it |
+| lvds_demo | the demonstrator chip: ORFS flow, whole-chip DRC and LVS, STA, extracted loop | the block that uses every cell | its own session, `make demo`: 3498 s on 2 cores (a95d23f, 2026-12-17); beside make test it does not fit the 60 min budget |
