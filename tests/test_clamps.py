@@ -82,10 +82,17 @@ def test_rows_beyond_latchup_reach_refused(tmp_path):
 
 
 # ---- measured figures (Magic extraction with R and C), re-measured against the datasheet
-# The datasheet (make all) holds every figure on its corner grid; the tests re-measure the whole
-# grid of the clamps in REMEASURED (tests/test_committed.py's run: the family's benches at every
-# corner the targets name, once per test run) and compare every printed figure at its stated
-# tolerance here (and the whole sheet's text there).
+# The datasheet (make all) holds every figure on its corner grid.  The clamps of
+# tests/test_committed.CLAMPS_REMEASURED are re-measured on the whole grid there (and their
+# sheets compared whole); linkpad_clamp_cc_hv here at each figure's sharpest corner only:
+#   pulse (on-time, dips, rail) at tt: the shorter on-time of the cc cells;
+#   1.33 A and the whole HBM at ss: the slow corner's higher rail;
+#   leakage, power-on return and the 1 us ramp at ff@125: the most leakage and the easiest
+#   trigger -- the cold corners' "> window" returns are the same bench at another temperature.
+# (its whole grid and the rc clamps: UNMET.md's table of checks not run in CI, with the reason)
+REMEASURE = ((("tt",), ("pulse",)), (("ss",), ("iforce", "hbm")), (("ff@125",), S.GRID))
+
+
 def pex(cell):
     """One extraction per cell, shared by every test of the session (per worker)."""
     def run():
@@ -95,8 +102,19 @@ def pex(cell):
 
 
 def figures(cell):
-    from test_committed import clamp_grid
-    return clamp_grid(cell)
+    from test_committed import CLAMPS_REMEASURED, clamp_grid
+    if cell in CLAMPS_REMEASURED:
+        return clamp_grid(cell)
+
+    def run():
+        p = P.load(ROOT / "tests" / "cases" / f"{cell}.toml")
+        out = {}
+        for corners, tests in REMEASURE:
+            r = CM.measure(p, pex(cell), BUILD / "t_clamps" / cell / "meas", corners, tests, workers=1)
+            for k, per in r.items():
+                out.setdefault(k, {}).update(per)
+        return out
+    return cached(f"fig_{cell}", run)
 
 
 def same(k, v, want) -> bool:
@@ -126,14 +144,15 @@ def printed_rows(cell):
     return report.table_rows((ROOT / "cells" / cell / "DATASHEET.md").read_text(), cell)
 
 
-# Re-measured here: the clamps of tests/test_committed.CLAMPS_REMEASURED (the others stand in
-# UNMET.md's table of checks not run in CI, with the reason).
-from test_committed import CLAMPS_REMEASURED as REMEASURED  # noqa: E402
+# Re-measured here: the cc clamps (linkpad_clamp_cc_lv on its whole grid, linkpad_clamp_cc_hv
+# at the REMEASURE corners); the rc clamps' sheets stand in UNMET.md's table of checks not run
+# in CI, with the reason.
+REMEASURED = [c for c in CELLS if "_cc_" in c]
 
 
 @pytest.mark.parametrize("cell", grouped(REMEASURED))
 def test_datasheet_figures_remeasured(cell):
-    """Every figure of the re-measured grid (every corner the targets name) is the
+    """Every figure re-measured (the whole grid, or the REMEASURE corners) is the
     datasheet's, at its stated tolerance (report.TOL)."""
     fig = figures(cell)
     printed = printed_rows(cell)

@@ -31,10 +31,10 @@ library (linkpad_lvds_tx_ss) {
     index_2 ("1, 2");
   }
   cell (linkpad_lvds_tx) {
-    /* characterised on the Magic-extracted netlist (kit ESD models added); each pad loaded by its pin capacitance plus 100 ohm across PADP-PADN; A and EN capacitance: the charge of a full 0 -> vdd edge over vdd, mean of both edges (input_caps) */
+    /* characterised on the Magic-extracted netlist (kit ESD models added); each pad loaded by its pin capacitance plus 100 ohm across PADP-PADN; A and EN capacitance: the charge of a full 0 -> vdd edge over vdd, mean of both edges (input_caps); leakage: EN low, the power the supplies deliver (each current times its voltage), the larger of the A states (IBIAS's 100 uA from its source) */
     area : 28800;
     pad_cell : true;
-    cell_leakage_power : 0.9817;
+    cell_leakage_power : 0.1273;
     pin (A) {
       direction : input;
       capacitance : 0.1787;

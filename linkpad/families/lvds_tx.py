@@ -293,7 +293,9 @@ def liberty_text(cell_name: str, corner: str, tables: dict, caps: dict, leak_w: 
                      comment="characterised on the Magic-extracted netlist (kit ESD models added); "
                              "each pad loaded by its pin capacitance plus 100 ohm across PADP-PADN; "
                              "A and EN capacitance: the charge of a full 0 -> vdd edge over vdd, mean "
-                             "of both edges (input_caps)")
+                             "of both edges (input_caps); leakage: EN low, the power the supplies deliver "
+                             "(each current times its voltage), the larger of the A states (IBIAS's "
+                             "100 uA from its source)")
     return L.library(f"{cell_name}_{corner}", [cell], lvds.VDD_CORE, 27.0, corner,
                      comment=f"{cell_name} {corner} 27 C; corners: {corner_text()}")
 
@@ -336,5 +338,5 @@ def liberty(cell, p, pex, corner, out_dir) -> str:
     d = dut(pex)
     tables = characterise(d, corner, out_dir / "lib")
     caps = input_caps(d, corner, out_dir / "lib")
-    leak = lvds.idle_current(d, corner, 27.0, out_dir / "lib") * lvds.VDD_IO
+    leak = lvds.idle_power(d, corner, 27.0, out_dir / "lib")
     return liberty_text(cell, corner, tables, caps, leak, draw(p).info["cell_area_um2"])

@@ -317,7 +317,28 @@ def static(dut: Dut, corner: str, temp: float, run_dir, tag="static", T=T_STATIC
 
 
 def idle_current(dut: Dut, corner: str, temp: float, run_dir, tag="idle", ibias=IBIAS) -> float:
-    """Supply current (iovdd + vdd) with EN low, A high and low averaged (operating point)."""
+    """Supply current (iovdd + vdd) with EN low: the larger of the A-low and A-high states
+    (operating points)."""
+    return max(abs(i_io) + abs(i_vdd) for i_io, i_vdd in idle_states(dut, corner, temp, run_dir, tag, ibias))
+
+
+def idle_power(dut: Dut, corner: str, temp: float, run_dir, tag="idle", ibias=IBIAS) -> float:
+    """Static power (W) the supplies deliver with EN low, each supply's current times its own
+    voltage (iovdd 3.3 V, vdd 1.2 V), the larger of the A-low and A-high states (Liberty's
+    cell_leakage_power)."""
+    return worst_power(idle_states(dut, corner, temp, run_dir, tag, ibias))
+
+
+def worst_power(states) -> float:
+    """The largest power delivered, -(i_io * VDD_IO + i_vdd * VDD_CORE), over
+    [(i_io, i_vdd) ...]: ngspice's i(V) flows into the source's + terminal, so a supply that
+    delivers reads negative, and current that only passes from one supply into the other
+    counts at their difference."""
+    return max(-(i_io * VDD_IO + i_vdd * VDD_CORE) for i_io, i_vdd in states)
+
+
+def idle_states(dut: Dut, corner: str, temp: float, run_dir, tag="idle", ibias=IBIAS) -> list:
+    """[(i(iovdd), i(vdd)) with A low, with A high], EN low, operating points (A)."""
     out = []
     for a in (0.0, VDD_CORE):
         body = _head(dut, f"{a}", "0", ibias=ibias)
@@ -331,8 +352,8 @@ def idle_current(dut: Dut, corner: str, temp: float, run_dir, tag="idle", ibias=
         m2 = re.search(r"^i\(vvdd\)\s*=\s*([-+0-9.eE]+)", log, re.M)
         if not (m1 and m2):
             raise RuntimeError(f"{name}: no supply currents in the log")
-        out.append(abs(float(m1.group(1))) + abs(float(m2.group(1))))
-    return max(out)
+        out.append((float(m1.group(1)), float(m2.group(1))))
+    return out
 
 
 def prbs_run(dut: Dut, corner: str, temp: float, rate: float, run_dir, nbits: int = 127,

@@ -859,12 +859,30 @@ def characterise(cell="linkpad_lvds_rx", corners=("tt", "ss"), temps=(-40.0, 27.
 
 def sheet_data(cell, p, px, figures, meas_dir, run_dir, pic_dir, corners=("tt", "ss")) -> dict:
     """Everything the datasheet prints beside `figures` (measure's, whose PRBS runs lie in
-    meas_dir): the max-rate search with the rsil and with it shorted, the AC and step runs,
-    the eyes and the targets; runs into run_dir, eye pictures into pic_dir."""
+    meas_dir): the rsil section (sheet_rsil: max-rate search with the rsil and with it
+    shorted, AC and step runs) and sheet_base's parts; runs into run_dir, eye pictures into
+    pic_dir."""
+    out = sheet_base(cell, px, figures, meas_dir, pic_dir)
+    out.update(sheet_rsil(cell, p, px, run_dir, corners))
+    return json.loads(json.dumps(out, default=str))      # as the datasheet reads it back
+
+
+def sheet_base(cell, px, figures, meas_dir, pic_dir) -> dict:
+    """The figures, the extraction's counts, the eyes of measure's PRBS runs and the targets."""
     from linkpad import targets
+    out = {"figures": figures, "pex": {"resistors": px.n_r, "capacitors": px.n_c}}
+    out["eye"] = eyes(cell, figures, meas_dir, pic_dir)
+    out["targets"] = [(r.figure, r.corner, r.measured, r.target.text() if r.target else "", r.met)
+                      for r in targets.compare(cell, figures)]
+    return json.loads(json.dumps(out, default=str))
+
+
+def sheet_rsil(cell, p, px, run_dir, corners=("tt", "ss")) -> dict:
+    """The max-rate search with the rsil and with it shorted (PRBS-7 runs on RATES), and the AC
+    and step runs of both: the sheet's section on the rsil low-pass."""
     dut = dut_of(cell, p, px)
     dsr = dut_of(cell, p, px, short_rsil=True)
-    out = {"figures": figures, "pex": {"resistors": px.n_r, "capacitors": px.n_c}}
+    out = {}
     for c in corners:
         for name, d in (("rsil", dut), ("shorted", dsr)):
             best, res = max_rate(d, c, 27.0, run_dir, RATES[c], tag=f"_{name}")
@@ -878,10 +896,13 @@ def sheet_data(cell, p, px, figures, meas_dir, run_dir, pic_dir, corners=("tt", 
         for k, (name, kind) in enumerate([(n, f) for n in ("rsil", "shorted") for f in ("ac", "step")]):
             ev = ac_eval if kind == "ac" else step_eval
             out.setdefault(kind, {}).setdefault(name, {})[c] = ev(Path(jobs[k][1]) / jobs[k][3])
-    out["eye"] = eyes(cell, figures, meas_dir, pic_dir)
-    out["targets"] = [(r.figure, r.corner, r.measured, r.target.text() if r.target else "", r.met)
-                      for r in targets.compare(cell, figures)]
-    return json.loads(json.dumps(out, default=str))      # as the datasheet reads it back
+    return out
+
+
+# the rows of the sheet's rsil table that sheet_rsil's runs make (the rest of the sheet comes
+# from measure and sheet_base)
+RSIL_ROWS = ("| max rate, zero errors", "| -3 dB at the preamp gates", "| ringing p-p at the",
+             "| overshoot at the preamp gates")
 
 
 def eyes(cell, figures, ch_dir, pic_dir) -> dict:
@@ -891,6 +912,7 @@ def eyes(cell, figures, ch_dir, pic_dir) -> dict:
     from linkpad.sim.lvds import eye, eye_svg, prbs7
     out = {}
     bits = prbs7(127 + 16)
+    Path(pic_dir).mkdir(parents=True, exist_ok=True)
     for fig, rate in PRBS_FIGS.items():
         for key in figures.get(fig, {}):
             c, t = split_corner(key)

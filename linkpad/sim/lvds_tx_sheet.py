@@ -85,6 +85,10 @@ def text(fig, p, c) -> str:
     return "\n".join(L)
 
 
+# the rows of the sheet's 'other' table that the rate scan makes (the rest comes from measure)
+SCAN_ROWS = ("| highest PRBS-7 rate of the scan", "| PRBS-7 ")
+
+
 def sheet(top, p, figs, pex, out=None) -> str:
     """The datasheet text: the family's figures plus the rate scan (max_rate) at tt and ss."""
     return text({**figs, **scan(pex, out or B / "meas")}, p, top)

@@ -15,7 +15,8 @@ edge) with a PRBS demonstrator chip whose loop crosses on chip by the measured r
     make all     # install (venv from requirements.txt), then for every cell: build, LEF/Verilog
                  # (Liberty where it has timing arcs), kit DRC (recommended + antenna rules), kit LVS,
                  # abutment with the kit's IO cells, Magic extraction, benches at tt/ss(/ff, -40..125 C),
-                 # DATASHEET.md.  What it writes into cells/ equals what is committed.
+                 # DATASHEET.md.  What it writes into cells/ equals what is committed: make test
+                 # holds it to that (see "What CI compares with the committed files" below).
     make test    # the test suite (what .ci/run calls); prints the one list of figures not yet met
 
 `make test` time: see `docs/ci-report.md` (per test verdict and seconds, each damaged copy and
@@ -67,10 +68,38 @@ nets on every ring metal of every cell, a via from a bus to an inner net in six 
 tests/test_lvs_setup.py (an rppd w and a MOS L one step off, every neighbouring pair of ports
 swapped in every cell's .subckt line).
 
+## What CI compares with the committed files
+
+`make test` re-makes the committed outputs in its own run and compares them with cells/, number
+by number (`linkpad.views.textdiff`: the words equal line by line, each number within 0.5 % or
+one unit of its last printed digit; a fresh clone on this machine writes them byte for byte):
+- LEF and Verilog of every cell (tests/test_views.py); the bond pad's SPICE models
+  (tests/test_pads.py);
+- both Liberty files (tt, ss) of the driver and the receiver against a fresh characterisation
+  on this run's extraction, every table and attribute (tests/test_committed.py), with damaged
+  copies: the driver's ss delays halved, a timing_sense swap, a rise/fall table swap, one number
+  just past the repeatability either way; every entry type against an independent bench at one
+  grid point (tests/test_liberty_independent.py), and the input pins' capacitance against
+  another analysis (tests/test_liberty_caps.py);
+- every DATASHEET.md: rendered from this run's measurements and sign-off results and compared,
+  with the case of a doubled VOD.  NOT compared in CI (their runs take too long beside the rest;
+  each stands in UNMET.md's second table with its time, and `make all` still writes them): the
+  driver's 8 rate-scan rows, the receiver's 9 rows of its rsil section (max-rate search, AC,
+  step), and the clamps' sheets but linkpad_clamp_cc_lv's (whole grid and kit rows compared);
+  linkpad_clamp_cc_hv's figures are re-measured at their sharpest corners only
+  (tests/test_clamps.py).
+Liberty definitions: delays at 50 %, transitions 20-80 %; an input pin's `capacitance` is, for
+logic inputs (the driver's A and EN, the receiver's EN), the charge of a full 0 -> vdd edge
+over vdd, the mean of both edges; for the receiver's pads, small-signal at 1 MHz at the arcs'
+levels.  The driver's A read 0.354 pF before, a small-signal value at mid-rail and 100 MHz (the
+input stage's Miller gain at its switching point); it is 0.18 pF by the charge.
+
 ## Figures not yet met
 
-`UNMET.md` is the one list. The suite fails on a miss that is not listed with its measured value,
-and on a listed row that is met.
+`UNMET.md` is the one list: the figures not met (the suite fails on a miss that is not listed
+with its measured value, and on a listed row that is met) and, in a second table, the checks of
+the specification that CI does not run, each with its reason. `make release` refuses while
+either table holds a row, or when the list is missing or garbled (linkpad/release.py).
 
 ## Notes
 

@@ -14,7 +14,7 @@
 | device rows | `linkpad/draw/block.py` | one router for every analog block (clamp detectors, bias, receiver, driver): rows, Metal1 tracks (width per net), Metal2 jumpers, channel spines, a track-extent hook; `tie_dev` (a ptap1 as a row device: a gate held at ground takes it from the substrate, never from a ring net) |
 | ring edges | `linkpad/draw/ring.py` | every ring cell: the LEF buses, the edge ties (the kit fillers' and corners' Metal1 tie strips, read from the kit GDS, tied to their buses at both edges, as the kit pads do), the pad exits into linkpad_bondpad (Metal2 only, Pad.fR deep: `pad_exit_fingers`), the pair port (the termination abuts the receiver: Metal3..5 lines below the first bus) |
 | tool wrappers | `linkpad/verify/` | kit DRC (`run_drc`, `run_drc_batch`: one run over many layouts), kit LVS (verdict parsed: run_lvs.py exits 0 on mismatch; the cell LVS adds the names of the kit's net pairing and a metal check for shorts between named nets, `connect.run_kit_lvs_and_shorts`), Magic PEX (repeatable byte for byte: address randomisation off, a fixed environment, a fixed-length scratch folder; so a fresh clone re-measures the committed datasheets and Liberty exactly), abutment arrays (`build_merged`: every cell in one DRC run), originality XOR, the named-number check, the routed pair against the routing rule (`pair_rule`: reads a block database's dump, independent of how the pair was drawn) |
-| views | `linkpad/views/` | LEF (pins read back from drawn pin shapes; signal pins' DIRECTION/USE from the family), Verilog per family, Liberty (written by us, read back with liberty-parser) |
+| views | `linkpad/views/` | LEF (pins read back from drawn pin shapes; signal pins' DIRECTION/USE from the family), Verilog per family, Liberty (written by us, read back with liberty-parser); `textdiff` compares a committed file with the text a fresh run writes (words equal, numbers within the stated repeatability) |
 | targets | `linkpad/targets.py` + `UNMET.md` | target figures are data in each cell's parameter file; the suite audits every measured figure against them and against the one list of misses |
 | ring fill | `linkpad/draw/ringfill.py` | the ring's own fillers and corner: every bus edge to edge (the corner: as Ls), the kit fillers' tie bands tied inside the cell, ptap1 under the iovss and vss bands (their CDLs give the drawn area and perimeter; the kit's do not, so a ring of kit fillers fails whole-chip LVS) |
 | families | `linkpad/families/` | the registry; the CLI and the tests take their steps from it |
@@ -30,9 +30,11 @@ schema, checked by `linkpad.params`: a bad file names the file, key and allowed 
 ## A cell
 
 `tests/cases/<cell>.toml` is the cell: `[cell] family = "..."`, the family's sections, and
-`[targets]`. `cells/<cell>/` holds what we commit: the hand CDL, LEF, Verilog, Liberty (families
-with timing arcs) and DATASHEET.md. `make all` rewrites the LEF/Verilog/Liberty/datasheets; the
-suite fails if they differ from what is committed.
+`[targets]` and `[interface] ports` (the .subckt port order the cell LVS holds the CDL to).
+`cells/<cell>/` holds what we commit: the hand CDL, LEF, Verilog, Liberty (families with timing
+arcs) and DATASHEET.md. `make all` rewrites the LEF/Verilog/Liberty/datasheets; the suite
+re-makes them in its own run and fails if they differ from what is committed
+(tests/test_views.py, tests/test_committed.py; the exceptions stand in UNMET.md).
 
 ## Worked example: adding a clamp
 
