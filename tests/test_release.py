@@ -2,7 +2,7 @@
 any kind, or is missing or garbled; allowed on an empty list.  The gate's own cases (the
 function) and `make release` end to end on clones of the committed tree (a tag is made in a
 clone only), with the case it was mended for (tests/fixtures/cases/c-release-gate)."""
-import shutil
+import os
 import subprocess
 
 import pytest
@@ -90,7 +90,10 @@ def _make_release(d, unmet_text):
         (d / "UNMET.md").write_text(unmet_text)
     subprocess.run(["git", "-c", "user.email=t@localhost", "-c", "user.name=t", "commit", "-qam",
                     "test input: UNMET.md"], cwd=d, check=True)
-    r = subprocess.run(["make", "release", "VERSION=0.0test"], cwd=d, capture_output=True, text=True)
+    # the tag is an annotated one: git needs a committer (a clean CI machine has none)
+    env = dict(os.environ, GIT_COMMITTER_NAME="t", GIT_COMMITTER_EMAIL="t@localhost",
+               GIT_AUTHOR_NAME="t", GIT_AUTHOR_EMAIL="t@localhost")
+    r = subprocess.run(["make", "release", "VERSION=0.0test"], cwd=d, capture_output=True, text=True, env=env)
     tag = subprocess.run(["git", "tag", "-l", "v0.0test"], cwd=d, capture_output=True, text=True).stdout
     return r.returncode, tag.strip(), r.stdout + r.stderr
 

@@ -234,19 +234,17 @@ def characterise(d, corner: str, out_dir, slews=SLEWS, loads=LOADS, reuse=False)
             for k, v in pts.items()}
 
 
-CAP_EDGE = SLEWS[0] / 0.6              # s, 0-100 % of the pin's edge: the tables' first input transition
-CAP_SETTLE = 5e-9                      # s after an edge over which the pin's charge is summed
-
-
 def input_caps(d, corner: str, out_dir) -> dict:
     """Input capacitance of A and EN (pF) as Liberty's `capacitance` is used (the load the
     pin puts on the net that drives it): the charge the pin's source delivers over a full
-    0 -> vdd edge and back (CAP_EDGE, summed CAP_SETTLE past each edge), divided by vdd, the
-    mean of the rising and the falling edge; the other input held at vdd, pads loaded as in
-    the tables (first load, 100 ohm across).  A small-signal capacitance at mid-rail would
-    count the input stage's Miller gain at its switching point (0.35 pF for A at 100 MHz)."""
+    0 -> vdd edge and back (the edge of the tables' first input transition, 20-80 % = 0.6 of
+    its 0-100 %; summed over 5 ns past each edge), divided by vdd, the mean of the rising and
+    the falling edge; the other input held at vdd, pads loaded as in the tables (first load,
+    100 ohm across).  A small-signal capacitance at mid-rail would count the input stage's
+    Miller gain at its switching point (0.35 pF for A at 100 MHz)."""
     out = {}
-    t0, ramp, vdd = 2e-9, CAP_EDGE, lvds.VDD_CORE
+    CAP_SETTLE = 5e-9                  # s after an edge over which the pin's charge is summed
+    t0, ramp, vdd = 2e-9, SLEWS[0] / 0.6, lvds.VDD_CORE
     pwl = (f"PWL(0 0 {t0:.4e} 0 {t0 + ramp:.4e} {vdd} {t0 + ramp + CAP_SETTLE:.4e} {vdd} "
            f"{t0 + 2 * ramp + CAP_SETTLE:.4e} 0)")
     t_end = t0 + 2 * (ramp + CAP_SETTLE)
