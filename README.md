@@ -23,8 +23,8 @@ edge) with a PRBS demonstrator chip whose loop crosses on chip by the measured r
 whether it was caught, wall time and allowed cores, the slowest tests). Measured on a clean clone,
 `taskset -c 0,1 bash .ci/run`: NOT inside the mission's 2-core budget of 60 min since b517be1
 (117 min, 2026-12-17; it re-made every committed view and datasheet). fce99d8 takes the
-costliest re-measurements out (they stand in UNMET.md); its clean-clone run had not finished
-when this was written, so the budget stands in UNMET.md as not shown to be met.
+costliest re-measurements out (they stand in UNMET.md) and still took 84 min, with 6 failed
+tests (docs/ci-report.md): the budget stands in UNMET.md as not met.
 The demonstrator chip's sign-off is its own session, `make demo` (blocks/lvds_demo/README.md).
 
 Other targets: `make demo` (blocks/lvds_demo: the one demonstrator chip holding every linkpad

@@ -48,4 +48,4 @@ Checks of the specification that CI (`make test`) does not run, each with its re
 | linkpad_lvds_tx | DATASHEET.md rate-scan rows re-measured | the 8 rows of the PRBS-7 rate scan at tt and ss (every other line of the sheet is compared) | 7 PRBS-7 runs of the extracted driver, beside its figures' own runs; with the rest of make test over the 60 min budget |
 | linkpad_lvds_rx | DATASHEET.md rsil rows re-measured | the 9 rows of max rate with and without the rsil, -3 dB, ringing and overshoot at tt and ss (every other line of the sheet is compared) | 16 PRBS-7 runs (about 60 s each) and 8 AC and step runs (step about 40 s) on one core (python -m linkpad.sim.lvds_rx characterise, tree f6e38fd, 2026-12-17); with the rest of make test over the 60 min budget |
 | lvds_demo | the demonstrator chip: ORFS flow, whole-chip DRC and LVS, STA, extracted loop | the block that uses every cell | its own session, `make demo`: 3498 s on 2 cores (a95d23f, 2026-12-17); beside make test it does not fit the 60 min budget |
-| make test | the 60 min budget on 2 cores | the whole suite, taskset -c 0,1 on a clean clone | b517be1 took 7011 s (117 min, 2026-12-17, host loaded on its other cores); fce99d8 takes about 3000 s of benches out of it, its run not finished in the session that made it |
+| make test | the 60 min budget on 2 cores | the whole suite, taskset -c 0,1 on a clean clone | fce99d8 took 5058 s (84 min, 2026-12-17, host loaded on its other cores); b517be1 7011 s |

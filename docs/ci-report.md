@@ -6,6 +6,7 @@
 
 | date | commit | tests | verdict | wall (2 cores) |
 |---|---|---|---|---|
+| 2026-12-17 | fce99d8 | 638 | 632 passed, 6 failed: test_liberty_independent.py's driver ss parameter (the operating point A = 0, EN = 1 with -10 uA into the pads found no solution on this run's extraction: gmin and source stepping failed; it passed on three runs of another extraction) and the five damaged copies that share its simulation | 5058 s (84 min; pytest 5021 s; cores 0,1; host loaded by other runs on cores 2-7) |
 | 2026-12-17 | b517be1 | 617 | 610 passed, 7 failed (the named-number check on the driver's capacitance edge, the make-release test without a git committer, the clamps cc_hv and rc_lv re-measured on their whole grid: mended or taken out in 5ef164a and fce99d8) | 7011 s (117 min; pytest 6970 s, 13418 s summed over the 2 workers; cores 0,1; host loaded by other runs on cores 2-7) |
 | 2026-12-17 | 675c484 | 476 | all passed | 2764 s (46.1 min; pytest 2737 s, 5451 s summed over the 2 workers; cores 4,5; host loaded, see below) |
 | 2026-12-17 | a95d23f | 476 | all passed | 2799 s (46.7 min; pytest 2744 s, 5463 s summed; cores 0,1; host loaded) |
@@ -22,9 +23,9 @@
 characterisation of both timing cells, 2 x 640 s for the driver alone on one core), ran an
 independent Liberty bench, and re-measured datasheets whole. fce99d8 takes out of make test
 what cost most and stands in UNMET.md: the driver's rate scan, the receiver's rsil runs, and
-the clamps' whole grids but cc_lv's (about 3000 s summed). Its run on a clean clone had not
-finished when this was written (see the table when it has). Before b517be1 the runs were
-inside the budget, with 14 min to spare on 675c484. The 476 tests of 2026-12-17's last runs are the 430 before plus the pair
+the clamps' whole grids but cc_lv's (about 3000 s summed); its clean-clone run took 84 min,
+still over the budget, and failed 6 tests (table). Before b517be1 the runs were inside the
+budget, with 14 min to spare on 675c484. The 476 tests of 2026-12-17's last runs are the 430 before plus the pair
 tap (its family, named-net LVS, abutment and targets), the routing rule's OpenROAD form
 (tests/test_pair_rule.py) and the tap | driver abutment. The runs of a95d23f and 675c484
 overlapped each other and a `make demo` (cores 2,3), each on its own two cores. The run of
