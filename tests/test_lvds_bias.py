@@ -123,7 +123,6 @@ def test_datasheet_holds_the_measured_figures():
 TX_CDL = ROOT / "cells" / "linkpad_lvds_tx" / "linkpad_lvds_tx.cdl"
 
 
-@pytest.mark.skipif(not TX_CDL.exists(), reason="the driver's hand CDL (linkpad_lvds_tx) is not in this tree")
 def test_output_into_the_drivers_input_stage():
     """IB_TX0 into the driver's IBIAS input stage (its MOS lines on IBIAS, cut from its hand CDL):
     the current it delivers meets the same target as into the ideal 1.1 V source."""

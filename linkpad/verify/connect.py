@@ -116,18 +116,8 @@ def run_named_nets(gds, topcell: str | None = None) -> ConnectResult:
             if any(not l2n.shapes_of_net(n, reg, True).is_empty() for reg in mets)]
     present = [m for m, reg in zip(METALS, mets) if not reg.is_empty()]
     on = {}                                   # name -> {cluster ids}
-    for m, reg in zip(METALS, mets):
-        tl = _text_layer(m)
-        if tl is None:
-            continue
-        it = kdb.RecursiveShapeIterator(ly, top, ly.layer(*tl))
-        while not it.at_end():
-            sh = it.shape()
-            if sh.is_text():
-                pos = sh.text_pos
-                n = l2n.probe_net(reg, it.trans() * kdb.Point(pos.x, pos.y))
-                on.setdefault(sh.text_string, set()).update([n.cluster_id] if n is not None else [None])
-            it.next()
+    for name, n in _texts_on_metal(ly, top, l2n, mets):
+        on.setdefault(name, set()).add(n.cluster_id if n is not None else None)
     # ring nets: the pieces that hold a bus of the net (LEF frame)
     from linkpad.pdk import RING_NETS, frame
     bnd = top.dbbox_per_layer(ly.layer(*L("prBoundary.boundary")))
@@ -152,10 +142,9 @@ def run_named_nets(gds, topcell: str | None = None) -> ConnectResult:
     return ConnectResult(ok, time.time() - t, len(nets), present, {s: len(v) for s, v in on.items()}, detail)
 
 
-def _names_on_metal(ly, top, l2n, mets) -> dict:
-    """{cluster id: {names}}: the net texts on each metal net (case folded), the labels the
-    kit LVS names nets from (every ring-bus piece of every linkpad cell carries one)."""
-    out = {}
+def _texts_on_metal(ly, top, l2n, mets):
+    """(text, net or None) for every net text on a metal (`<metal>.text`, the labels the kit
+    LVS names nets from), probed on that metal's net."""
     for m, reg in zip(METALS, mets):
         tl = _text_layer(m)
         if tl is None:
@@ -165,10 +154,17 @@ def _names_on_metal(ly, top, l2n, mets) -> dict:
             sh = it.shape()
             if sh.is_text():
                 pos = sh.text_pos
-                n = l2n.probe_net(reg, it.trans() * kdb.Point(pos.x, pos.y))
-                if n is not None:
-                    out.setdefault(n.cluster_id, set()).add(sh.text_string.lower())
+                yield sh.text_string, l2n.probe_net(reg, it.trans() * kdb.Point(pos.x, pos.y))
             it.next()
+
+
+def _names_on_metal(ly, top, l2n, mets) -> dict:
+    """{cluster id: {names}}: the net texts on each metal net (case folded); every ring-bus
+    piece of every linkpad cell carries one."""
+    out = {}
+    for name, n in _texts_on_metal(ly, top, l2n, mets):
+        if n is not None:
+            out.setdefault(n.cluster_id, set()).add(name.lower())
     return out
 
 

@@ -21,7 +21,7 @@ edge) with a PRBS demonstrator chip whose loop crosses on chip by the measured r
 
 `make test` time: see `docs/ci-report.md` (per test verdict and seconds, each damaged copy and
 whether it was caught, wall time and allowed cores, the slowest tests). Measured on a clean clone,
-`taskset -c 0,1 bash .ci/run`: NOT inside the mission's 2-core budget of 60 min since b517be1
+`taskset -c 0,1 bash .ci/run`: NOT inside the specification's 2-core budget of 60 min since b517be1
 (117 min, 2026-12-17; it re-made every committed view and datasheet). fce99d8 takes the
 costliest re-measurements out (they stand in UNMET.md) and still took 84 min, with 6 failed
 tests (docs/ci-report.md): the budget stands in UNMET.md as not met.

@@ -18,7 +18,7 @@
 | 2026-12-16 | 3266325 | 425 | all passed | 2117 s (35.3 min; pytest 2103 s, 4189 s summed over the 2 workers) |
 | 2026-12-16 | 954a3ec | 364 | all passed | 1411 s (23.5 min) |
 
-**Over the mission's budget (60 min on 2 cores) since b517be1.** The run of b517be1 took
+**Over the specification's budget (60 min on 2 cores) since b517be1.** The run of b517be1 took
 117 min, near CI's hard stop of 120 min: it re-made the committed views (a fresh Liberty
 characterisation of both timing cells, 2 x 640 s for the driver alone on one core), ran an
 independent Liberty bench, and re-measured datasheets whole. fce99d8 takes out of make test
