@@ -1,17 +1,27 @@
 """Parasitic extraction with Magic (kit magicrc): flattened, R and C, as a
 subcircuit whose ports are the cell's pins.
 
-Repeatable: the same GDS gives the same netlist, byte for byte, on every run and in every
-folder.  Magic's extresist walks hash tables keyed by memory addresses, so with the kernel's
-address randomisation each run numbered the terminal nodes, ordered the capacitors and even
-reduced some R networks differently (three runs on linkpad_lvds_tx: three netlists, 65 R lines
-apart); ngspice then solved a reordered matrix and an oscillating detector turned the round-off
-into different datasheet figures.  Magic therefore runs with randomisation off (setarch -R),
-with a fixed environment (ENV_KEEP) and relative file names, in a scratch folder whose path
-always has the same length (WORK_ROOT + mkdtemp's fixed-length name): Magic keeps its working
-folder on the heap, so the checkout's path length shifted every later address (lvds_bias, same
-GDS: one netlist from folders of 8..15 characters, another from 43..61).  The results are then
-moved into the caller's run_dir."""
+Repeatable: the same GDS gives the same netlist, byte for byte, on every run, in every folder,
+for every user's environment and every path to the kit.  Magic's extresist walks hash tables
+keyed by memory addresses, so the netlist follows where Magic's heap blocks lie: with the
+kernel's address randomisation each run numbered the terminal nodes, ordered the capacitors and
+even hung device terminals on other nodes of the R networks (three runs on linkpad_lvds_tx:
+three netlists, 65 R lines apart).  Anything of variable length that Magic copies onto its heap
+moves every later block: Tcl copies the whole environment into its env array, Magic keeps its
+working folder, and the magicrc loads the tech file by its normalized path.  Measured on
+linkpad_clamp_rc_lv with only Magic's address randomisation off: HOME of 5..15 characters gave
+one netlist, 16..40 another; PDK_ROOT through links of 8, 12, 16..24, 32 and 40 characters gave
+five; both kinds ran in benches to different figures, and one of them made a clamp bench stop.
+
+So Magic runs sealed (`sealed_run`): address randomisation off (util-linux setarch -R); an
+environment of fixed strings only (HOME, PATH, PDK_ROOT, PDK: `sealed_env`), nothing of the
+caller's; in a scratch folder whose path always has the same length (WORK_ROOT + mkdtemp's
+fixed-length name); with the kit's Magic set-up (libs.tech/magic) copied into that folder, so
+the tech file's normalized path has a fixed length wherever the kit lies (the rest of the kit
+is reached through links there); relative file names on the command line.  Magic itself
+(`magic` on the caller's PATH) and the kit's files are the inputs, and the GDS.  The results are
+then moved into the caller's run_dir.  tests/test_pex.py extracts under other HOME, PATH,
+PDK_ROOT, extra variables and working folders and compares byte for byte."""
 from __future__ import annotations
 
 import platform
@@ -23,7 +33,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from linkpad.pdk import kit_env, kit_path
+from linkpad.pdk import PDK_NAME, kit_dir
 
 
 @dataclass
@@ -54,14 +64,49 @@ quit -noprompt
 """
 
 
-ENV_KEEP = ("PATH", "HOME", "PDK_ROOT", "PDK")   # Magic's whole environment (see above)
 WORK_ROOT = "/tmp"        # not $TMPDIR: the scratch path's length must not depend on the host
+SEALED_PATH = "/usr/local/bin:/usr/bin:/bin"   # for the magic wrapper's bash, uname and cut
+KIT_MAGIC = "libs.tech/magic"                   # the kit's Magic set-up, copied per run
 
 
-def magic_cmd(rc, repeatable=True) -> list[str]:
-    """Magic in batch mode; repeatable: address randomisation off for it (util-linux setarch)."""
-    cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(rc)]
-    return ["setarch", platform.machine(), "-R"] + cmd if repeatable else cmd
+def sealed_env(work: Path) -> dict:
+    """Magic's whole environment: strings whose lengths depend only on the scratch folder's
+    (fixed) length.  PDK_ROOT is the scratch copy of the kit (kit_tree)."""
+    return {"HOME": str(work), "PATH": SEALED_PATH, "PDK_ROOT": str(work / "pdk"),
+            "PDK": PDK_NAME}
+
+
+def kit_tree(work: Path) -> Path:
+    """work/pdk/<kit>: the kit's Magic set-up copied, every other entry of the kit a link to
+    where it lies; returns the copied magicrc, relative to work."""
+    src = kit_dir()
+    dst = work / "pdk" / PDK_NAME
+    dst.mkdir(parents=True)
+    for entry in sorted(src.iterdir()):
+        if entry.name != "libs.tech":
+            (dst / entry.name).symlink_to(entry.resolve())
+    (dst / "libs.tech").mkdir()
+    for entry in sorted((src / "libs.tech").iterdir()):
+        if entry.name != "magic":
+            (dst / "libs.tech" / entry.name).symlink_to(entry.resolve())
+    shutil.copytree(src / KIT_MAGIC, dst / KIT_MAGIC, symlinks=False)
+    return (dst / KIT_MAGIC / f"{PDK_NAME}.magicrc").relative_to(work)
+
+
+def magic_cmd(rc) -> list[str]:
+    """Magic in batch mode, address randomisation off for it (util-linux setarch), both by
+    their absolute paths (the sealed PATH need not hold them)."""
+    setarch, magic = shutil.which("setarch"), shutil.which("magic")
+    if not setarch or not magic:
+        raise RuntimeError(f"pex: setarch ({setarch}) or magic ({magic}) not on PATH")
+    return [setarch, platform.machine(), "-R", magic, "-dnull", "-noconsole", "-rcfile", str(rc)]
+
+
+def sealed_run(work: Path, script: str) -> subprocess.CompletedProcess:
+    """Run Magic sealed (module docstring) on work/script, in work."""
+    rc = kit_tree(work)
+    return subprocess.run(magic_cmd(rc) + [script], cwd=work, env=sealed_env(work),
+                          capture_output=True, text=True, timeout=3600)
 
 
 TCL_LUMPED = """gds read {top}.gds
@@ -77,24 +122,18 @@ quit -noprompt
 """
 
 
-def run_pex(gds, top, run_dir, repeatable=True, style: str | None = None, resist: bool = True) -> PexResult:
-    """repeatable=False runs Magic as before (randomised addresses, the caller's environment):
-    the damaged copy of the repeatability test, nothing else.  style: a Magic extract style of
-    the kit's tech other than its default (e.g. 'ngspice(hrhc)', high R and C: the ss wiring),
-    set before the extraction.  resist=False: no R network (extresist off), every net one node
-    with its capacitances as the .ext holds them (after extresist Magic adds each coupling
-    capacitor to both nets' substrate C as well: RTimothyEdwards/magic#550, docs/routing_rule.md)."""
+def run_pex(gds, top, run_dir, style: str | None = None, resist: bool = True) -> PexResult:
+    """style: a Magic extract style of the kit's tech other than its default (e.g.
+    'ngspice(hrhc)', high R and C: the ss wiring), set before the extraction.  resist=False: no
+    R network (extresist off), every net one node with its capacitances as the .ext holds them
+    (after extresist Magic adds each coupling capacitor to both nets' substrate C as well:
+    RTimothyEdwards/magic#550, docs/routing_rule.md)."""
     run_dir = Path(run_dir)
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     flat = f"{top}_flat"
     out = run_dir / f"{top}_pex.spice"
-    rc = kit_path("libs.tech/magic/ihp-sg13g2.magicrc")
-    env = kit_env()
-    if repeatable:
-        env = {k: env[k] for k in ENV_KEEP if k in env}
-    cmd = magic_cmd(rc, repeatable)
     with tempfile.TemporaryDirectory(prefix="linkpad_pex_", dir=WORK_ROOT) as work:
         work = Path(work)
         shutil.copyfile(gds, work / f"{top}.gds")
@@ -103,9 +142,9 @@ def run_pex(gds, top, run_dir, repeatable=True, style: str | None = None, resist
             tcl = tcl.replace("select top cell\n", f"select top cell\nextract style {style}\n", 1)
         (work / "pex.tcl").write_text(tcl)
         t = time.time()
-        p = subprocess.run(cmd + ["pex.tcl"], cwd=work, env=env,
-                           capture_output=True, text=True, timeout=3600)
+        p = sealed_run(work, "pex.tcl")
         dt = time.time() - t
+        shutil.rmtree(work / "pdk")
         for f in work.iterdir():
             shutil.move(str(f), run_dir / f.name)
     (run_dir / "magic.log").write_text(p.stdout + p.stderr)
