@@ -38,7 +38,9 @@ and the kit ESD model file name (linkpad.sim.lvds.ESD_LIB).
     the inputs (driver: A, EN; receiver: PADP > PADN or PADP < PADN, EN), and whether it is
     driven or floating (a +-10 uA probe current into the output: a driven pin moves a few
     hundred ohms' worth, a floating one hundreds of kilohms'); for the driver also the
-    supply currents with EN low.
+    supply currents with EN low.  The driver's EN-low points without probe current (pads
+    floating on pA of leakage) come from a second deck: PADP pinned by a source swept over
+    0..3.3 V, the state read where that source carries no current (see tx_ops).
 The waveforms are read with numpy (the wrdata file, linear interpolation between ngspice's
 time points).
 
@@ -266,6 +268,15 @@ PROBE_I = 10e-6       # A, the DC probe current of the driven/floating test
 Z_OHM = 20e3          # ohm: a pin moving more than this per ampere of probe current floats
 DRIVEN_OHM = 2e3      # ohm: a pin moving less than this is driven
 LOGIC_V = 0.1         # V: |PADP - PADN| above this is a driven 1/0
+PIN_STEP = 0.1        # V, step of the pinned-pad sweep of the floating (EN low, no probe) points:
+                      # the pin current moves ~0.6 pA a step at ss and has ~0.1 pA of noise, so
+                      # it changes sign once (at 0.02 V steps the noise already reverses it)
+# ngspice's last resort after gmin and source stepping (on by default in ngspice 45): a 10 us
+# transient whose end is taken as the operating point.  Nodes floating on pA keep there what
+# the start left them (seen on the driver: a probe sweep into its floating point went on from
+# such an 'operating point' with the pads at 3.0 V and 29 uA into iovdd), so here a point that
+# does not converge is an error.
+NO_OPTRAN = "optran 1 1 1 0 10u 0"
 
 
 def _tx_head(pex, corner, temp) -> tuple:
@@ -359,11 +370,39 @@ def tx_transient(pex, corner, temp, slew_ns, load_pf, run_dir, events=None, star
     return {"arcs": arcs, "seconds_tran": secs}
 
 
+def _pinned_float(path, what) -> dict:
+    """The state where the pin source of a pinned-pad sweep (wrdata: i(vpin) v(padn) i(viovdd)
+    i(vvdd) v(ibias) over the pin voltage) carries no current, as _ops gives an operating
+    point: {'v(padp)': ..., ...}.  Raises unless the pin current changes sign exactly once."""
+    w = _wave(path)
+    v, ipin = w[0], w[1]
+    k = np.nonzero(np.diff(np.sign(ipin)) != 0)[0]
+    if len(k) != 1:
+        raise RuntimeError(f"{what}: the pinned pad's current changes sign {len(k)} times over "
+                           f"{v[0]:g}..{v[-1]:g} V (one floating equilibrium expected); see {path}")
+    j = k[0]
+    f = ipin[j] / (ipin[j] - ipin[j + 1])
+    x = w[:, j] + f * (w[:, j + 1] - w[:, j])
+    return {"v(padp)": float(x[0]), "v(padn)": float(x[2]), "i(viovdd)": float(x[3]),
+            "i(vvdd)": float(x[4]), "v(ibias)": float(x[5])}
+
+
 def tx_ops(pex, corner, temp, load_pf, run_dir) -> dict:
     """DC operating points for (A, EN) in {0, 1}^2: pad voltages and supply currents, then
     the same with +PROBE_I and -PROBE_I into each pad (common mode): the pad's move per ampere
     tells driven from floating.  Logic: PADP '1' when above PADN by LOGIC_V, '0' when below,
-    'z' when floating; leakage: the EN-low supply currents."""
+    'z' when floating; leakage: the EN-low supply currents.
+
+    The EN-low points without probe current are not `op`s: there the pads, with the H-bridge
+    nodes, float on pA of leakage (~6 pS to the rest of the cell at ss) while their extracted
+    metal joins hundreds of nodes by ohms, and ngspice's Newton on that matrix wanders by
+    millivolts, more than its tolerance (1e-3 of the node voltage): whether an `op` converges
+    there depends on the netlist's order (an extraction of the same layout with other node
+    numbers found none at ss, A = 1), and sweeps continued into those points from a probe
+    current or from EN high stopped at states that are not operating points.  So PADP is
+    pinned by a source swept over 0..VIO (PADN follows through R_TERM), each point an ordinary
+    operating point, and the state is read where the source carries no current (linear
+    interpolation between the two sweep points around it): the pads' own equilibrium."""
     from linkpad.sim.ngspice import run_ngspice
     head, inst = _tx_head(pex, corner, temp)
     ctrl = []
@@ -371,17 +410,28 @@ def tx_ops(pex, corner, temp, load_pf, run_dir) -> dict:
         for en in (0, 1):
             ctrl += [f"alter va dc={a * VDD}", f"alter ven dc={en * VDD}"]
             for tag, i in (("0", 0.0), ("p", PROBE_I), ("m", -PROBE_I)):
+                if en == 0 and tag == "0":
+                    continue                       # floating: the pinned sweep below
                 ctrl += [f"alter iprp dc={i:g}", f"alter iprn dc={i:g}", "op",
                          f"echo @@ a{a}en{en}{tag}", "print v(padp) v(padn) i(viovdd) i(vvdd) v(ibias)"]
-    deck = "\n".join(head + [
-        "Va a 0 0", "Ven en 0 0", "Iprp 0 padp 0", "Iprn 0 padn 0",
-        f"Cpadp padp 0 {load_pf * 1e-12:g}", f"Cpadn padn 0 {load_pf * 1e-12:g}",
-        f"Rterm padp padn {R_TERM:g}", inst, ".control", "option numdgt=8"] + ctrl +
-        [".endc", ".end"])
+    load = [f"Cpadp padp 0 {load_pf * 1e-12:g}", f"Cpadn padn 0 {load_pf * 1e-12:g}",
+            f"Rterm padp padn {R_TERM:g}", inst]
+    deck = "\n".join(head + ["Va a 0 0", "Ven en 0 0", "Iprp 0 padp 0", "Iprn 0 padn 0"] + load +
+                     [".control", "option numdgt=8", NO_OPTRAN] + ctrl + [".endc", ".end"])
+    pin = [".control", "option numdgt=8", NO_OPTRAN, "set wr_vecnames", "alter ven dc=0"]
+    for a in (0, 1):
+        pin += [f"alter va dc={a * VDD}", f"dc vpin 0 {VIO} {PIN_STEP}",
+                f"wrdata tx_pin_{corner}_a{a}.dat i(vpin) v(padn) i(viovdd) i(vvdd) v(ibias)"]
+    pin_deck = "\n".join(head + ["Va a 0 0", "Ven en 0 0", "Vpin padp 0 0"] + load + pin +
+                         [".endc", ".end"])
     t0 = time.time()
     _, log = run_ngspice(deck, run_dir, f"tx_ops_{corner}")
+    run_ngspice(pin_deck, run_dir, f"tx_pin_{corner}")
     secs = time.time() - t0
     ops = _ops(log)
+    for a in (0, 1):
+        ops[f"a{a}en00"] = _pinned_float(Path(run_dir) / f"tx_pin_{corner}_a{a}.dat",
+                                        f"tx {corner} A={a} EN=0")
     states, idle = [], []
     for a in (0, 1):
         for en in (0, 1):
@@ -679,7 +729,7 @@ def _report(cell, corner, text, sim):
         L.append(f"- state {st['inputs']}: {st['outputs']} probe {st['probe_ohm']}")
     if "leakage_nw" in sim:
         L.append(f"- leakage: file {_s(cg['cell_leakage_power'])} nW, measured {sim['leakage_nw']:.4g} nW "
-                 f"(|I| sum x 3.3 V); supply power {sim['idle_power_nw']:.4g} nW; {sim['idle']}")
+                 f"(the power the supplies deliver with EN low, the larger of A = 0 / 1); {sim['idle']}")
     for o in sim.get("equal_inputs", []):
         L.append(f"- equal inputs: {o}")
     OUT.mkdir(parents=True, exist_ok=True)
@@ -804,3 +854,60 @@ def test_independent_check_raises_without_a_crossing():
     t = np.linspace(0, 10e-9, 1001)
     with pytest.raises(RuntimeError):
         edge(t, np.full_like(t, 0.3), 1e-9, 9e-9, 0.3, 1.2)
+
+
+# ====================================================================== another extraction
+# The driver extracted from the same GDS by Magic before it ran sealed (linkpad.verify.pex at
+# ad7ad57, HOME of 24 characters): the same 6564 R and 1920 C, other node numbers.  There the
+# plain `op` of the EN-low points without probe current found no solution at ss (ngspice: gmin
+# and source stepping, then its transient op, failed at A = 1), and with it the whole bench.
+ANOTHER_TX = ROOT / "tests" / "fixtures" / "extractions" / "linkpad_lvds_tx_pex_home24.spice.gz"
+
+
+def another_tx(tmp: Path):
+    """That extraction, unpacked into tmp, as a PexResult."""
+    import gzip
+    from linkpad.verify.pex import PexResult
+    text = gzip.decompress(ANOTHER_TX.read_bytes()).decode()
+    net = tmp / "linkpad_lvds_tx_pex.spice"
+    net.write_text(text)
+    flat = f"{TX}_flat"
+    m = re.search(rf"^\.subckt {flat}((?:[^\n]*\n\+)*[^\n]*)", text, re.M)
+    assert m, f"{ANOTHER_TX}: no .subckt {flat}"
+    return PexResult(str(net), flat, m.group(1).replace("\n+", " ").split(), 0.0, 0, 0)
+
+
+@pytest.mark.xdist_group(TX)
+def test_driver_operating_points_on_another_extraction(tmp_path):
+    """The ss operating points on that extraction: the same four logic states as on this run's
+    extraction, the idle power within LEAK_TOL of it."""
+    text = lib_path(TX, "ss").read_text()
+    pt = chosen_point(text, TX)
+    r = tx_ops(another_tx(tmp_path), "ss", conditions(text)["nom_temperature"], pt["load_pf"],
+               tmp_path / "ops")
+    ref = sim_of(TX, "ss")
+    assert [s["outputs"] for s in r["states"]] == [s["outputs"] for s in ref["states"]]
+    assert abs(r["leakage_nw"] / ref["leakage_nw"] - 1) <= LEAK_TOL, (r["leakage_nw"], ref["leakage_nw"])
+
+
+def test_plain_op_of_a_floating_point_fails_on_that_extraction(tmp_path):
+    """What tx_ops no longer does: a plain `op` at A = 1, EN = 0 without probe current (ngspice's
+    defaults after it, its transient op included) on that extraction at ss must fail, so the
+    test above runs the case the pinned sweep was made for."""
+    from linkpad.sim.ngspice import run_ngspice
+    text = lib_path(TX, "ss").read_text()
+    head, inst = _tx_head(another_tx(tmp_path), "ss", conditions(text)["nom_temperature"])
+    load_pf = chosen_point(text, TX)["load_pf"]
+    # the deck tx_ops wrote before (the same elements in the same order: ngspice's matrix
+    # order, and with it whether this op converges, follows the netlist's order)
+    deck = "\n".join(head + [
+        "Va a 0 0", "Ven en 0 0", "Iprp 0 padp 0", "Iprn 0 padn 0",
+        f"Cpadp padp 0 {load_pf * 1e-12:g}", f"Cpadn padn 0 {load_pf * 1e-12:g}",
+        f"Rterm padp padn {R_TERM:g}", inst, ".control", "option numdgt=8",
+        f"alter va dc={VDD}", "alter ven dc=0", "op", "echo @@ a1en00",
+        "print v(padp) v(padn) i(viovdd) i(vvdd) v(ibias)", ".endc", ".end"])
+    try:
+        _, log = run_ngspice(deck, tmp_path, "plain_op_ss")
+    except RuntimeError:
+        return
+    assert "a1en00" not in _ops(log), "the plain op converged on that extraction"

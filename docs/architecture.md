@@ -13,7 +13,7 @@
 | benches | `linkpad/sim/<family>.py` | library code per family, never a script folder run as a subprocess; `linkpad/sim/lvds.py` holds the eye (bit alignment over 0..8 UI of latency) |
 | device rows | `linkpad/draw/block.py` | one router for every analog block (clamp detectors, bias, receiver, driver): rows, Metal1 tracks (width per net), Metal2 jumpers, channel spines, a track-extent hook; `tie_dev` (a ptap1 as a row device: a gate held at ground takes it from the substrate, never from a ring net) |
 | ring edges | `linkpad/draw/ring.py` | every ring cell: the LEF buses, the edge ties (the kit fillers' and corners' Metal1 tie strips, read from the kit GDS, tied to their buses at both edges, as the kit pads do), the pad exits into linkpad_bondpad (Metal2 only, Pad.fR deep: `pad_exit_fingers`), the pair port (the termination abuts the receiver: Metal3..5 lines below the first bus) |
-| tool wrappers | `linkpad/verify/` | kit DRC (`run_drc`, `run_drc_batch`: one run over many layouts), kit LVS (verdict parsed: run_lvs.py exits 0 on mismatch; the cell LVS adds the names of the kit's net pairing and a metal check for shorts between named nets, `connect.run_kit_lvs_and_shorts`), Magic PEX (repeatable byte for byte: address randomisation off, a fixed environment, a fixed-length scratch folder; so a fresh clone re-measures the committed datasheets and Liberty exactly), abutment arrays (`build_merged`: every cell in one DRC run), originality XOR, the named-number check, the routed pair against the routing rule (`pair_rule`: reads a block database's dump, independent of how the pair was drawn) |
+| tool wrappers | `linkpad/verify/` | kit DRC (`run_drc`, `run_drc_batch`: one run over many layouts), kit LVS (verdict parsed: run_lvs.py exits 0 on mismatch; the cell LVS adds the names of the kit's net pairing and a metal check for shorts between named nets, `connect.run_kit_lvs_and_shorts`), Magic PEX (repeatable byte for byte: Magic runs sealed, address randomisation off, an environment of fixed strings only, the kit's Magic set-up copied into a fixed-length scratch folder, so neither HOME, PATH, other variables, the working folder nor where the kit lies moves its heap; a fresh clone re-measures the committed datasheets and Liberty exactly; tests/test_pex.py and the case c-pex-home), abutment arrays (`build_merged`: every cell in one DRC run), originality XOR, the named-number check, the routed pair against the routing rule (`pair_rule`: reads a block database's dump, independent of how the pair was drawn) |
 | views | `linkpad/views/` | LEF (pins read back from drawn pin shapes; signal pins' DIRECTION/USE from the family), Verilog per family, Liberty (written by us, read back with liberty-parser); `textdiff` compares a committed file with the text a fresh run writes (words equal, numbers within the stated repeatability) |
 | targets | `linkpad/targets.py` + `UNMET.md` | target figures are data in each cell's parameter file; the suite audits every measured figure against them and against the one list of misses |
 | ring fill | `linkpad/draw/ringfill.py` | the ring's own fillers and corner: every bus edge to edge (the corner: as Ls), the kit fillers' tie bands tied inside the cell, ptap1 under the iovss and vss bands (their CDLs give the drawn area and perimeter; the kit's do not, so a ring of kit fillers fails whole-chip LVS) |

@@ -49,7 +49,7 @@ Corners: tt = mos_tt / res_typ / cap_typ; ss = mos_ss / res_wcs / cap_wcs; ff = 
 | vos_hi | ff | 1.26e+03 mV | >= 1.12e+03 mV <= 1.38e+03 mV | yes |
 | vos_hi | ff@125 | 1.31e+03 mV | >= 1.12e+03 mV <= 1.38e+03 mV | yes |
 | dvod | tt@-40 | 0.251 mV | <= 50 mV | yes |
-| dvod | tt | 0.376 mV | <= 50 mV | yes |
+| dvod | tt | 0.375 mV | <= 50 mV | yes |
 | dvod | tt@125 | 0.798 mV | <= 50 mV | yes |
 | dvod | ss@-40 | 0.315 mV | <= 50 mV | yes |
 | dvod | ss | 0.522 mV | <= 50 mV | yes |
