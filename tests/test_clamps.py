@@ -340,3 +340,25 @@ def test_poweron_return_check_catches_judging_the_final_point():
     """Damaged copy: the window taken as the whole transient, final point included."""
     t, iv = _poweron_trace(S.POWERON_EDGE + S.POWERON_WINDOW + S.POWERON_PAST)
     assert S.return_time(t, iv, 2e-11, t[-1]) == math.inf
+
+
+# linkpad_clamp_rc_lv extracted by Magic before it ran sealed, with a 16-character HOME (the case
+# c-pex-home): the same R and C, device terminals on other nodes of the R networks.  The ff
+# pulse bench stopped there ("Timestep too small") and `make all` failed.
+RC_LV_HOME16 = ROOT / "tests" / "fixtures" / "cases" / "c-pex-home" / "linkpad_clamp_rc_lv_pex_home16.spice"
+
+
+def test_rc_lv_pulse_on_another_extraction(tmp_path):
+    """The ff 27 C pulse bench on that netlist finishes and gives the datasheet's threshold,
+    on-time, dips and rail at their stated tolerance (report.TOL)."""
+    cell = "linkpad_clamp_rc_lv"
+    text = RC_LV_HOME16.read_text()
+    m = re.search(r"^\.subckt (\S+)((?:[^\n]*\n\+)*[^\n]*)", text, re.M)
+    assert m and m.group(1) == f"{cell}_flat", f"{RC_LV_HOME16}: no .subckt {cell}_flat"
+    px = type("Pex", (), {"netlist": str(RC_LV_HOME16), "subckt": m.group(1),
+                          "ports": m.group(2).replace("\n+", " ").split()})
+    p = P.load(ROOT / "tests" / "cases" / f"{cell}.toml")
+    fig = CM.measure(p, px, tmp_path / "meas", ("ff",), ("pulse",), workers=1)
+    assert set(fig) >= {"vth_v", "ontime_ns", "dips", "pulse_rail_v"}, sorted(fig)
+    assert all(set(per) == {"ff"} for per in fig.values()), fig
+    assert mismatches(fig, printed_rows(cell)) == []

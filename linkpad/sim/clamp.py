@@ -67,6 +67,20 @@ OPTIONS = ".options gmin=1e-15 abstol=1e-14 reltol=1e-4 method=gear"   # pA-leve
 # large-signal benches (mA..A, volts): ngspice's default accuracy; the pA-level tolerances
 # above made an oscillating detector's transient crawl (tens of minutes) for no visible change
 OPTIONS_LARGE = ".options gmin=1e-12 abstol=1e-12 reltol=1e-3 method=gear"
+# Large-signal transients (shunt): the runs tried in turn, each only when ngspice stopped the one
+# before with "Timestep too small": (options, divisor of the bench's step limit tmax), each as
+# accurate as the one before or more.  The default accuracy first; then the strict accuracy of
+# the pA benches (seen: rc_lv ss pulse at 308 ns); then the strict accuracy with tmax halved,
+# then quartered.  Why a run stops: the rc detector's relaxation oscillation (rc_lv ff pulse:
+# rail held near 0.52 V, spikes to 1.6 V every 5-10 ns) has regenerative edges; a Newton step
+# across one fails, the retries at 1/8 of the step fail too (iterates far off: the r3_cmc "vmax"
+# warning) down to 2.5e-21 s, and ngspice stops ("trouble with node" = the clamp gate).  Which
+# edge, if any, depends on the round-off, so on the netlist's node names and order: two
+# extractions of one layout that differ only there (rc_lv, HOME of 11 and 16 characters) gave
+# a pass and a stop with the same options.  The later runs give the same figures within the
+# stated tolerance (rc_lv ff on-time: 1003.16 ns on the HOME-16 netlist, 1003.20 on the HOME-11
+# one, 1003.17 on the sealed one; rail 1.910 V on all three).
+LARGE_RUNS = ((OPTIONS_LARGE, 1), (OPTIONS, 1), (OPTIONS, 2), (OPTIONS, 4))
 # pA-level benches: 1e16 ohm from every node to ground.  Some extracted nodes (the rppd
 # serpentine's sub-nodes at ss) leave the first DC matrix singular and ngspice falls back to
 # gmin stepping; with the shunt the DC point is solved directly (same leakage to 1e-5,
@@ -253,28 +267,37 @@ def _cross(t0, t1, y0, y1, y):
 
 
 def _tran(dut, corner, temp, title, body, run_dir, name, probes, tstop, tmax, shunt=False, uic=False,
-          partial_ok=False, strict=False):
+          partial_ok=False):
     """Run a transient; returns (t, [probe series]).  partial_ok: a run the solver stopped
-    ('Timestep too small') returns what it computed, its last time below tstop."""
-    deck = header(dut, corner, temp, title, shunt) + body + "\n.control\n" + \
-        f"tran {tmax / 4:.3g} {tstop:.4g} 0 {tmax:.3g}{' uic' if uic else ''}\n" + \
-        f"wrdata {name}.dat {' '.join(probes)}\n.endc\n.end\n"
-    if strict:
-        deck = deck.replace(OPTIONS_LARGE, OPTIONS)
-    dat = Path(run_dir) / f"{name}.dat"
-    if dat.exists():
-        dat.unlink()
-    try:
-        _run(deck, run_dir, name)
-    except RuntimeError:
-        log = (Path(run_dir) / f"{name}.log").read_text()
-        if not partial_ok and "Timestep too small" in log and shunt and OPTIONS_LARGE in deck:
-            # fallback, once: the strict accuracy of the pA benches (some extractions make the
-            # default-accuracy transient stop; seen: rc_lv ss pulse at 308 ns)
-            return _tran(dut, corner, temp, title, body, run_dir, name, probes, tstop, tmax, shunt,
-                         uic, partial_ok, strict=True)
-        if not (partial_ok and "Timestep too small" in log and dat.exists()):
-            raise
+    ('Timestep too small') returns what it computed, its last time below tstop.  Otherwise a
+    large-signal run (shunt) the solver stopped is run again as LARGE_RUNS says (each stopped
+    run's log kept as <name>.stop<i>.log); the last one's stop is an error."""
+    run_dir = Path(run_dir)
+    dat = run_dir / f"{name}.dat"
+    for old in run_dir.glob(f"{name}.stop*.log"):
+        old.unlink()
+    runs = LARGE_RUNS if shunt and not partial_ok else ((None, 1),)
+    for i, (opts, div) in enumerate(runs):
+        step = tmax / div
+        deck = header(dut, corner, temp, title, shunt) + body + "\n.control\n" + \
+            f"tran {step / 4:.3g} {tstop:.4g} 0 {step:.3g}{' uic' if uic else ''}\n" + \
+            f"wrdata {name}.dat {' '.join(probes)}\n.endc\n.end\n"
+        if opts is not None:
+            deck = deck.replace(OPTIONS_LARGE, opts)
+        if dat.exists():
+            dat.unlink()
+        try:
+            _run(deck, run_dir, name)
+        except RuntimeError:
+            log = (run_dir / f"{name}.log").read_text()
+            stopped = "Timestep too small" in log
+            if partial_ok and stopped and dat.exists():
+                break
+            if not stopped or i == len(runs) - 1:
+                raise
+            (run_dir / f"{name}.log").replace(run_dir / f"{name}.stop{i}.log")
+            continue
+        break
     return read_wrdata(dat)
 
 

@@ -71,6 +71,39 @@ nets on every ring metal of every cell, a via from a bus to an inner net in six 
 tests/test_lvs_setup.py (an rppd w and a MOS L one step off, every neighbouring pair of ports
 swapped in every cell's .subckt line).
 
+## Extraction
+
+`python -m linkpad.cli pex <cell>` runs Magic (R and C, extresist) on the cell's GDS.  Magic
+numbers the nodes of its R networks, and hangs device terminals on them, by where its heap
+blocks lie, and anything of variable length that it copies onto its heap moves them: before
+Magic ran sealed, a HOME of 5..15 characters gave one linkpad_clamp_rc_lv netlist and one of
+16..40 another, PDK_ROOT given through links of 8..40 characters gave five, and on one of them a
+clamp bench stopped and `make all` failed.  Magic now runs sealed (linkpad/verify/pex.py):
+address randomisation off, an environment of fixed strings only (HOME, PATH, PDK_ROOT, PDK),
+the kit's Magic set-up copied into a scratch folder of fixed path length, relative file names.
+The same GDS gives the same netlist byte for byte whatever HOME, PATH, other variables,
+working folder or kit path the user has: tests/test_pex.py extracts under HOME of 11 and 29
+characters, PDK_ROOT as a link of another length and as a copy of the kit's Magic set-up in
+another folder, a longer PATH with extra variables and another working folder, and runs the
+case c-pex-home; its damaged copies (Magic given the caller's environment, the kit's magicrc
+read where the kit lies, address randomisation on) each give netlists the check finds
+different.  Not covered: another build or version of Magic, of its Tcl or of the C library may
+lay out its heap otherwise, so the netlist is the same on every machine of one image, not
+across images.
+
+A bench must give its figure on any valid extraction, not only on the one Magic writes here.
+Two did not, and were mended: the clamps' large-signal transients (the rc_lv ff pulse stopped
+with "Timestep too small" on the 16-character-HOME netlist; a stopped run is now run again at
+stricter accuracy, then with a smaller step limit) and the independent Liberty bench's driver
+operating points (no solution at ss on the 24-character-HOME netlist).  Both netlists are
+fixtures and CI runs the two benches on them (tests/test_clamps.py,
+tests/test_liberty_independent.py).  The other benches were run on the sealed extraction only.
+What does not hold across extractions: the rc_lv gate's dip count at ss is 131 on the sealed
+netlist and 130 on the 16-character-HOME one (the gate oscillates during the pulse; the one more
+dip is 1.5 ps wide and 0.19 mV below the threshold); both miss the target (<= 0, UNMET.md).
+The rc_lv ff pulse gives an on-time of 1003.17 ns on the sealed netlist and 1003.16 ns on the
+other, and a rail of 1.910 V on both.
+
 ## What CI compares with the committed files
 
 `make test` re-makes the committed outputs in its own run and compares them with cells/, number
