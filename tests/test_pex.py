@@ -124,30 +124,27 @@ def test_extraction_the_same_in_every_environment(base):
     assert repeatable(list(nets.values())), {k: sorted(digests([n]))[0][:12] for k, n in nets.items()}
 
 
-def test_check_catches_magic_given_the_callers_environment(base):
-    d = damaged(base / "env", 'return {"HOME": str(work), "PATH": SEALED_PATH, "PDK_ROOT": str(work / "pdk"),\n'
-                '            "PDK": PDK_NAME}',
-                'import os\n    return dict(os.environ, PDK_ROOT=str(work / "pdk"), PDK=PDK_NAME)',
-                "Magic runs with the caller's whole environment")
-    envs = environments(base)
-    nets = [extract_in(envs[k][0], envs[k][1], base / "env" / k, d) for k in ("home11", "home29")]
-    assert not repeatable(nets)
+# (name, text in pex.py, its replacement, what the copy then does, the environments it runs in)
+DAMAGES = [
+    ("callers_environment",
+     'return {"HOME": str(work), "PATH": SEALED_PATH, "PDK_ROOT": str(work / "pdk"),\n'
+     '            "PDK": PDK_NAME}',
+     'import os\n    return dict(os.environ, PDK_ROOT=str(work / "pdk"), PDK=PDK_NAME)',
+     "Magic runs with the caller's whole environment", ("home11", "home29")),
+    ("rc_where_the_kit_lies", "    rc = kit_tree(work)\n",
+     '    kit_tree(work)\n    rc = kit_dir() / KIT_MAGIC / f"{PDK_NAME}.magicrc"\n',
+     "Magic reads the kit's magicrc (and so its tech file) where the kit lies",
+     ("home11", "kit_elsewhere")),
+    ("randomised", 'return [setarch, platform.machine(), "-R", magic,', "return [magic,",
+     "Magic runs with the kernel's address randomisation", ("home11",) * 4),
+]
 
 
-def test_check_catches_the_rc_file_read_where_the_kit_lies(base):
-    d = damaged(base / "rc", "    rc = kit_tree(work)\n",
-                '    kit_tree(work)\n    rc = kit_dir() / KIT_MAGIC / f"{PDK_NAME}.magicrc"\n',
-                "Magic reads the kit's magicrc (and so its tech file) where the kit lies")
-    envs = environments(base)
-    nets = [extract_in(envs[k][0], envs[k][1], base / "rc" / k, d) for k in ("home11", "kit_elsewhere")]
-    assert not repeatable(nets)
-
-
-def test_check_catches_randomised_magic(base):
-    d = damaged(base / "aslr", 'return [setarch, platform.machine(), "-R", magic,', "return [magic,",
-                "Magic runs with the kernel's address randomisation")
-    env, cwd = environments(base)["home11"]
-    nets = [extract_in(env, cwd, base / "aslr" / f"r{i}", d) for i in range(4)]
+@pytest.mark.parametrize("name,old,new,why,envs", DAMAGES, ids=[d[0] for d in DAMAGES])
+def test_check_catches_a_damaged_copy(base, name, old, new, why, envs):
+    d = damaged(base / name, old, new, why)
+    env = environments(base)
+    nets = [extract_in(env[k][0], env[k][1], base / name / f"{k}{i}", d) for i, k in enumerate(envs)]
     assert not repeatable(nets)
 
 

@@ -101,6 +101,11 @@ tests/test_liberty_independent.py).  The other benches were run on the sealed ex
 What does not hold across extractions: the rc_lv gate's dip count at ss is 131 on the sealed
 netlist and 130 on the 16-character-HOME one (the gate oscillates during the pulse; the one more
 dip is 1.5 ps wide and 0.19 mV below the threshold); both miss the target (<= 0, UNMET.md).
+linkpad_clamp_rc_hv, re-measured on the sealed netlist (its sheet had been made on an earlier,
+unsealed extraction): ss dips 5 -> 7, and the HBM figures, lower bounds where the solver stops
+once the rail runs away, 5.37 -> 5.38 V (tt, stopped at 300 -> 492 ns) and 5.68 -> 5.66 V (ss,
+now stopped at 402 ns); every one misses its target either way.  Dip counts of an oscillating
+gate and the maximum before a solver stop are not figures that one extraction gives for all.
 The rc_lv ff pulse gives an on-time of 1003.17 ns on the sealed netlist and 1003.16 ns on the
 other, and a rail of 1.910 V on both.
 

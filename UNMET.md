@@ -11,9 +11,9 @@ of either table (linkpad/release.py).
 | linkpad_clamp_cc_lv | poweron_return_ns | ss@-40 | > window | <= 1000 ns |
 | linkpad_clamp_cc_lv | leak_a | tt | 1.32e-07 | <= 2.62e-08 A |
 | linkpad_clamp_cc_lv | leak_hot_a | ff@125 | 2.66e-05 | <= 5.2e-06 A |
-| linkpad_clamp_rc_hv | dips | ss | 5 | <= 0 |
-| linkpad_clamp_rc_hv | hbm_rail_v | tt | 5.37 | <= 5.3 V |
-| linkpad_clamp_rc_hv | hbm_rail_v | ss | 5.68 | <= 5.3 V |
+| linkpad_clamp_rc_hv | dips | ss | 7 | <= 0 |
+| linkpad_clamp_rc_hv | hbm_rail_v | tt | 5.38 | <= 5.3 V |
+| linkpad_clamp_rc_hv | hbm_rail_v | ss | 5.66 | <= 5.3 V |
 | linkpad_clamp_rc_hv | poweron_return_ns | tt@-40 | > window | <= 1000 ns |
 | linkpad_clamp_rc_hv | poweron_return_ns | tt | > window | <= 1000 ns |
 | linkpad_clamp_rc_hv | poweron_return_ns | tt@125 | 1097 | <= 1000 ns |

@@ -20,7 +20,7 @@ Detector area, cc / rc: as placed 1338 / 2370 um^2 = 56 %; devices 332 / 947 um^
 
 | circuit | corner | clamp Vth (V) `vth_v` | leakage `leak_a` | back to 2x leakage after a 2 ns power-on (ns) `poweron_return_ns` | 1 us ramp: gate max (V) `ramp_gate_v` | triggers `ramp_trigger` | peak current `ramp_ipeak_a` |
 |---|---|---|---|---|---|---|---|
-| linkpad_clamp_cc_hv | tt@-40 | 0.662 | 53.8 pA | 809 | 0.33 | no | 18.6 uA |
+| linkpad_clamp_cc_hv | tt@-40 | 0.662 | 127 pA | 784 | 0.33 | no | 18.6 uA |
 | linkpad_clamp_cc_hv | tt | 0.618 | 295 pA | 883 | 0.31 | no | 19.9 uA |
 | linkpad_clamp_cc_hv | tt@125 | 0.535 | 92.6 nA | 775 | 0.35 | no | 56.7 uA |
 | linkpad_clamp_cc_hv | ss@-40 | 0.732 | 8.9 pA | > window (2000) | 0.36 | no | 19.3 uA |
@@ -47,7 +47,7 @@ Detector area, cc / rc: as placed 1338 / 2370 um^2 = 56 %; devices 332 / 947 um^
 | `dips` | <= 0  | tt, ss | tt: 0; ss: 0 | met |
 | `iforce_rail_v` | <= 5.3 V | tt, ss | tt: 4.76; ss: 4.93 | met |
 | `hbm_rail_v` | <= 5.3 V | tt, ss | tt: 4.16; ss: 4.34 | met |
-| `poweron_return_ns` | <= 1000 ns | tt@-40, tt, tt@125, ss@-40, ss, ss@125, ff@-40, ff, ff@125 | tt@-40: 809; tt: 883; tt@125: 775; ss@-40: > window (2000) (MISS); ss: 877; ss@125: 804; ff@-40: 943; ff: 887; ff@125: 774 | **MISSED** |
+| `poweron_return_ns` | <= 1000 ns | tt@-40, tt, tt@125, ss@-40, ss, ss@125, ff@-40, ff, ff@125 | tt@-40: 784; tt: 883; tt@125: 775; ss@-40: > window (2000) (MISS); ss: 877; ss@125: 804; ff@-40: 943; ff: 887; ff@125: 774 | **MISSED** |
 | `ramp_trigger` | <= 0  | tt@-40, tt, tt@125, ss@-40, ss, ss@125, ff@-40, ff, ff@125 | tt@-40: no; tt: no; tt@125: no; ss@-40: no; ss: no; ss@125: no; ff@-40: no; ff: no; ff@125: no | met |
 | `leak_a` | <= 1e-09 A | tt | tt: 295 pA | met |
 | `leak_hot_a` | <= 1e-06 A | ff@125 | ff@125: 378 nA | met |

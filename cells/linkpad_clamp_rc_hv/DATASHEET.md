@@ -9,9 +9,9 @@ Detector area, cc / rc: as placed 1338 / 2370 um^2 = 56 %; devices 332 / 947 um^
 
 | circuit | corner | clamp Vth (V) `vth_v` | on-time, 3 V/5 V pulse (ns) `ontime_ns` | gate dips `dips` | rail, 0.5-1 us of the pulse (V) `pulse_rail_v` | rail at 1.33 A, peak (V) `iforce_rail_v` | settled (V) `iforce_settled_v` | 2 kV HBM, rail max over the discharge (V) `hbm_rail_v` | after 200 ns (V) `hbm_rail_late_v` |
 |---|---|---|---|---|---|---|---|---|---|
-| linkpad_clamp_rc_hv | tt | 0.618 | 1006 | 0 | 4.35 | 4.78 | 3.55 | 5.37 at least (the solver stopped at 300 ns: maximum up to there) | 5.37 |
-| linkpad_clamp_rc_hv | ss | 0.688 | 1001 | 5 | 4.54 | 4.96 | 3.79 | 5.68 | 5.68 |
-| linkpad_clamp_rc_hv | ff | 0.547 | 1002 | 0 | 4.09 | 4.58 | 3.57 | > window (HBM capacitor still above the limit) at least (the solver stopped at 416 ns: maximum up to there) | 5.16 |
+| linkpad_clamp_rc_hv | tt | 0.618 | 1006 | 0 | 4.35 | 4.78 | 3.55 | 5.38 at least (the solver stopped at 492 ns: maximum up to there) | 5.38 |
+| linkpad_clamp_rc_hv | ss | 0.688 | 1003 | 7 | 4.55 | 4.96 | 3.79 | 5.66 at least (the solver stopped at 402 ns: maximum up to there) | 5.66 |
+| linkpad_clamp_rc_hv | ff | 0.547 | 1005 | 0 | 4.04 | 4.58 | 3.57 | > window (HBM capacitor still above the limit) at least (the solver stopped at 506 ns: maximum up to there) | 5.15 |
 | kit sg13g2_IOPadIOVdd (pre-layout) | tt | 0.632 | 872 | 0 | 4.20 | 7.90 | 7.82 | 7.59 | 5.03 |
 | kit sg13g2_IOPadIOVdd (pre-layout) | ss | 0.686 | 892 | 0 | 4.24 | 8.25 | 8.15 | 7.96 | 5.18 |
 | kit sg13g2_IOPadIOVdd (pre-layout) | ff | 0.577 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
@@ -43,10 +43,10 @@ Detector area, cc / rc: as placed 1338 / 2370 um^2 = 56 %; devices 332 / 947 um^
 
 | figure | target | at | measured | verdict |
 |---|---|---|---|---|
-| `ontime_ns` | >= 620 ns | tt, ss | tt: 1006; ss: 1001 | met |
-| `dips` | <= 0  | tt, ss | tt: 0; ss: 5 (MISS) | **MISSED** |
+| `ontime_ns` | >= 620 ns | tt, ss | tt: 1006; ss: 1003 | met |
+| `dips` | <= 0  | tt, ss | tt: 0; ss: 7 (MISS) | **MISSED** |
 | `iforce_rail_v` | <= 5.3 V | tt, ss | tt: 4.78; ss: 4.96 | met |
-| `hbm_rail_v` | <= 5.3 V | tt, ss | tt: 5.37 (MISS); ss: 5.68 (MISS) | **MISSED** |
+| `hbm_rail_v` | <= 5.3 V | tt, ss | tt: 5.38 (MISS); ss: 5.66 (MISS) | **MISSED** |
 | `poweron_return_ns` | <= 1000 ns | tt@-40, tt, tt@125, ss@-40, ss, ss@125, ff@-40, ff, ff@125 | tt@-40: > window (2000) (MISS); tt: > window (2000) (MISS); tt@125: 1097 (MISS); ss@-40: > window (2000) (MISS); ss: > window (2000) (MISS); ss@125: 1418 (MISS); ff@-40: > window (2000) (MISS); ff: 1729 (MISS); ff@125: 792 | **MISSED** |
 | `ramp_trigger` | <= 0  | tt@-40, tt, tt@125, ss@-40, ss, ss@125, ff@-40, ff, ff@125 | tt@-40: no; tt: no; tt@125: no; ss@-40: no; ss: no; ss@125: no; ff@-40: no; ff: no; ff@125: no | met |
 | `leak_a` | <= 1e-09 A | tt | tt: 303 pA | met |
