@@ -108,6 +108,9 @@ def _table(cols, rows):
             stop = figs.get("hbm_solver_stop_ns", {}).get(corner)
             if k == "hbm_rail_v" and stop is not None:
                 txt += f" at least (the solver stopped at {stop:.0f} ns: maximum up to there)"
+            if k in ("leak_a", "poweron_return_ns") and figs.get("leak_tran_op", {}).get(corner):
+                txt += (" (no DC point: ngspice's transient-op fallback, not a leakage)" if k == "leak_a"
+                        else " (against that current)")
             cells.append(txt)
         out.append(f"| {who} | {corner} | " + " | ".join(cells) + " |")
     return out
@@ -243,7 +246,10 @@ def datasheet_text(cell: str, figs: dict, lay: dict, sib_lay: dict | None, kit: 
             f"window {S.POWERON_WINDOW * 1e9:g} ns. 1 us ramp: triggers = the gate passes the threshold.",
             "- Leakage: DC rail current at nominal supply. Extracted nodes that only capacitors reach (Magic "
             f"'**FLOATING') get {S.SHUNT_OHM:g} ohm to ground, and every run is checked for a singular matrix, "
-            "so the DC point is determinate.",
+            "so the DC matrix is not singular.  Where ngspice's Newton, gmin and source stepping still find no DC "
+            "point it takes its last resort, a 10 us transient from rest whose end stands for the operating point: "
+            "such a figure is marked in the tables; it is not a DC leakage and differs between extractions of the "
+            "same layout (nodes that float on fA keep what 10 us left them).",
             "- The ESD-like, 1.33 A and HBM transients carry a 1e14 ohm shunt on every node (ngspice rshunt).",
             "- Stated tolerance (what `make test` re-measures against; printed rounding added): " + ", ".join(
                 f"{k} " + (" + ".join(x for x in ((f"{r * 100:g} %" if r else ""), (f"{a:g}" if a else "")) if x)

@@ -383,14 +383,33 @@ def hbm(dut, corner, temp, run_dir, tag):
     return out
 
 
-def leak(dut, corner, temp, run_dir, tag):
+# ngspice's last resort when Newton, gmin and source stepping find no DC point (on by default in
+# ngspice 45): a 10 us transient from rest whose end it takes as the operating point.  Nodes
+# that float on fA keep there what 10 us left them, so such a "DC" current is not a leakage:
+# linkpad_clamp_cc_hv at tt@-40 (its detector node a is held only by subthreshold diodes) gave
+# 53.8 pA on one extraction and 127 pA on another of the same layout, and 12.5 / 53.5 pA on
+# the second with more iterations or the KLU solver, each of those converged.
+TRAN_OP = "Transient op started"
+
+
+def leak_figures(dut, corner, temp, run_dir, tag) -> dict:
+    """{'leak_a': the rail current at nominal supply}, and 'leak_tran_op': True when ngspice
+    found no DC point and took its transient-op fallback (the figure is then not a DC leakage;
+    the datasheet says so)."""
     deck = header(dut, corner, temp, "DC leakage") + "\n".join([
         f"Vdd rail 0 {DOMAINS[dut.domain]['vnom']:g}", ".control", "op", "let ileak = -i(Vdd)",
         "print ileak", ".endc", ".end"])
-    vals, _ = _run(deck, run_dir, f"{tag}_leak")
+    vals, log = _run(deck, run_dir, f"{tag}_leak")
     if "ileak" not in vals:
         raise BenchError(f"{run_dir}/{tag}_leak.log: no leakage printed")
-    return vals["ileak"]
+    out = {"leak_a": vals["ileak"]}
+    if TRAN_OP in log:
+        out["leak_tran_op"] = True
+    return out
+
+
+def leak(dut, corner, temp, run_dir, tag):
+    return leak_figures(dut, corner, temp, run_dir, tag)["leak_a"]
 
 
 def return_time(t, iv, lim, end):
@@ -468,12 +487,13 @@ def run(dut: Dut, out_dir, fast=(("tt", 27.0), ("ss", 27.0)), grid=(), tests=FAS
         for c, tmp in grid:
             tag = f"{c}_{tmp:g}".replace("-", "m")
             if "leak" in tests or "poweron" in tests:
-                leaks[(c, tmp)] = ex.submit(leak, dut, c, tmp, out_dir, tag)
+                leaks[(c, tmp)] = ex.submit(leak_figures, dut, c, tmp, out_dir, tag)
             if "ramp" in tests:
                 jobs.append((key(c, tmp), ex.submit(ramp, dut, c, tmp, vth[(c, tmp)], out_dir, tag)))
         for (c, tmp), f in leaks.items():
-            il = f.result()
-            put({"leak_a": il}, key(c, tmp))
+            lf = f.result()
+            put(lf, key(c, tmp))
+            il = lf["leak_a"]
             if "poweron" in tests:
                 tag = f"{c}_{tmp:g}".replace("-", "m")
                 jobs.append((key(c, tmp), ex.submit(poweron, dut, c, tmp, il, out_dir, tag)))

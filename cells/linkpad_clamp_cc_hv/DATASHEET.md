@@ -20,7 +20,7 @@ Detector area, cc / rc: as placed 1338 / 2370 um^2 = 56 %; devices 332 / 947 um^
 
 | circuit | corner | clamp Vth (V) `vth_v` | leakage `leak_a` | back to 2x leakage after a 2 ns power-on (ns) `poweron_return_ns` | 1 us ramp: gate max (V) `ramp_gate_v` | triggers `ramp_trigger` | peak current `ramp_ipeak_a` |
 |---|---|---|---|---|---|---|---|
-| linkpad_clamp_cc_hv | tt@-40 | 0.662 | 127 pA | 784 | 0.33 | no | 18.6 uA |
+| linkpad_clamp_cc_hv | tt@-40 | 0.662 | 127 pA (no DC point: ngspice's transient-op fallback, not a leakage) | 784 (against that current) | 0.33 | no | 18.6 uA |
 | linkpad_clamp_cc_hv | tt | 0.618 | 295 pA | 883 | 0.31 | no | 19.9 uA |
 | linkpad_clamp_cc_hv | tt@125 | 0.535 | 92.6 nA | 775 | 0.35 | no | 56.7 uA |
 | linkpad_clamp_cc_hv | ss@-40 | 0.732 | 8.9 pA | > window (2000) | 0.36 | no | 19.3 uA |
@@ -59,7 +59,7 @@ Methods:
 - 1.33 A (the peak of a 2 kV HBM) forced into the rail, 2 ns edges, 100 ns: rail maximum (turn-on peak included) and settled value. Limit 5.3 V (BVDSSNHV045 >= 5.3 V, SG13G2_os_process_spec.pdf; PSP has no breakdown or snapback: model figures only).
 - 2 kV HBM: 100 pF charged to 2000 V, 1500 ohm, series 7.5 uH (the JS-001 network's stated inductance), other supply grounded, 2000 ns: rail maximum over the whole discharge. If the HBM capacitor still holds more than the limit at the end (the clamp let go and the charge stays on the rail), the figure is '> window'.
 - Power-on: rail ramped to nominal in 2 ns by an ideal source; return = time after the ramp until the rail current stays within 2x the DC leakage at that corner and temperature; window 2000 ns. 1 us ramp: triggers = the gate passes the threshold.
-- Leakage: DC rail current at nominal supply. Extracted nodes that only capacitors reach (Magic '**FLOATING') get 1e+15 ohm to ground, and every run is checked for a singular matrix, so the DC point is determinate.
+- Leakage: DC rail current at nominal supply. Extracted nodes that only capacitors reach (Magic '**FLOATING') get 1e+15 ohm to ground, and every run is checked for a singular matrix, so the DC matrix is not singular.  Where ngspice's Newton, gmin and source stepping still find no DC point it takes its last resort, a 10 us transient from rest whose end stands for the operating point: such a figure is marked in the tables; it is not a DC leakage and differs between extractions of the same layout (nodes that float on fA keep what 10 us left them).
 - The ESD-like, 1.33 A and HBM transients carry a 1e14 ohm shunt on every node (ngspice rshunt).
 - Stated tolerance (what `make test` re-measures against; printed rounding added): vth_v +-(0.002), ontime_ns +-(2 % + 2), dips exact, pulse_rail_v +-(0.02), iforce_rail_v +-(0.02), iforce_settled_v +-(0.02), hbm_rail_v +-(0.02), hbm_rail_late_v +-(0.02), leak_a +-(3 %), poweron_return_ns +-(2 % + 5), ramp_gate_v +-(0.02), ramp_trigger exact, ramp_ipeak_a +-(5 % + 1e-09).
 - Seed paper clamp (130 nm, 1.2 V): about 620 ns on-time.
