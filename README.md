@@ -106,6 +106,11 @@ unsealed extraction): ss dips 5 -> 7, and the HBM figures, lower bounds where th
 once the rail runs away, 5.37 -> 5.38 V (tt, stopped at 300 -> 492 ns) and 5.68 -> 5.66 V (ss,
 now stopped at 402 ns); every one misses its target either way.  Dip counts of an oscillating
 gate and the maximum before a solver stop are not figures that one extraction gives for all.
+Nor is linkpad_clamp_cc_hv's leakage at tt@-40: ngspice finds no DC point there (the detector
+node floats on fA) and takes its transient-op fallback; 53.8 pA on an earlier extraction, 127 pA
+on the sealed one, 12.5 or 53.5 pA on the latter with other solver settings.  Its sheet marks
+that figure, and the power-on return judged against it, as not a DC leakage; the leakage
+target (<= 1 nA at tt, 27 C) is met at a converged DC point.
 The rc_lv ff pulse gives an on-time of 1003.17 ns on the sealed netlist and 1003.16 ns on the
 other, and a rail of 1.910 V on both.
 
