@@ -220,6 +220,22 @@ def test_bench_refuses_a_singular_dc_point(tmp_path, monkeypatch):
         S.leak(broken, "tt", 27.0, tmp_path / "bad", "bad")
 
 
+def test_leakage_reached_by_the_transient_op_is_marked(tmp_path):
+    """linkpad_clamp_cc_hv at tt@-40: ngspice finds no DC point and takes its transient-op
+    fallback; the bench says so (leak_tran_op) and the datasheet's cell carries the mark.  At
+    tt, 27 C the DC point converges and carries none."""
+    cell = "linkpad_clamp_cc_hv"
+    d = CM.dut(P.load(ROOT / "tests" / "cases" / f"{cell}.toml"), pex(cell))
+    cold = S.leak_figures(d, "tt", -40.0, tmp_path, "cold")
+    warm = S.leak_figures(d, "tt", 27.0, tmp_path, "warm")
+    assert cold.get("leak_tran_op") is True and "leak_tran_op" not in warm, (cold, warm)
+    figs = {"leak_a": {"tt@-40": cold["leak_a"], "tt": warm["leak_a"]},
+            "poweron_return_ns": {"tt@-40": 800.0, "tt": 800.0}, "leak_tran_op": {"tt@-40": True}}
+    rows = report.table_rows("\n".join(report._table(report.GRID_COLS, [(cell, c, figs) for c in ("tt@-40", "tt")])), cell)
+    assert "not a leakage" in rows[("tt@-40", "leak_a")] and "against that current" in rows[("tt@-40", "poweron_return_ns")]
+    assert "not a leakage" not in rows[("tt", "leak_a")]
+
+
 def _w(path, text):
     path.write_text(text)
     return path
