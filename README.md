@@ -113,6 +113,13 @@ that figure, and the power-on return judged against it, as not a DC leakage; the
 target (<= 1 nA at tt, 27 C) is met at a converged DC point.
 The rc_lv ff pulse gives an on-time of 1003.17 ns on the sealed netlist and 1003.16 ns on the
 other, and a rail of 1.910 V on both.
+Runs behind this section's figures, 2026-12-17/18: the netlists before sealing, the case
+c-pex-home on ad7ad57; the sealed figures, `python -m linkpad.cli all <cell>` then
+`python -m linkpad.cli report` on the tree of 74aacb4 (cc_hv's marked row: `cli measure` on
+99e8b9a); the 16-character-HOME figures, the clamp benches (linkpad.sim.clamp.run) on the
+case's netlist with the tree of 74aacb4; the earlier figures, the sheets committed at ad7ad57;
+the other solver settings, the cc_hv tt@-40 leakage deck run by hand with itl1=2000 and gmin
+and source steps of 200, or with KLU.
 
 ## What CI compares with the committed files
 
