@@ -64,7 +64,7 @@ def environments(base: Path) -> dict:
     if not link.exists():
         link.symlink_to(kit)
     assert len(str(link)) != len(str(kit))
-    work = folder(base / "a_working_folder_with_a_longer_name", 70)
+    work = folder(base / "a_working_folder_with_a_longer_name", len(str(base.resolve())) + 48)
     return {
         "home11": ({"HOME": str(folder(Path("/tmp/lpx"), 11))}, base),
         "home29": ({"HOME": str(folder(Path("/tmp/lpx"), 29))}, base),
