@@ -20,11 +20,11 @@ edge) with a PRBS demonstrator chip whose loop crosses on chip by the measured r
     make test    # the test suite (what .ci/run calls); prints the one list of figures not yet met
 
 `make test` time: see `docs/ci-report.md` (per test verdict and seconds, each damaged copy and
-whether it was caught, wall time and allowed cores, the slowest tests). Measured on a clean clone,
-`taskset -c 0,1 bash .ci/run`: NOT inside the specification's 2-core budget of 60 min since b517be1
-(117 min, 2026-12-17; it re-made every committed view and datasheet). fce99d8 takes the
-costliest re-measurements out (they stand in UNMET.md) and still took 84 min, with 6 failed
-tests (docs/ci-report.md): the budget stands in UNMET.md as not met.
+whether it was caught, wall time and allowed cores, the slowest tests). Measured on clean clones
+of a417efb, `taskset -c 0,1 bash .ci/run` and `taskset -c 2,3 bash .ci/run` side by side with an
+empty HOME of 31 and of 7 characters (2026-12-18, the host's other cores busy with a clean-clone
+`make all`): 648 passed each, 2214 s and 2207 s, inside the specification's 2-core budget of
+60 min.  The runs of b517be1 (117 min) and fce99d8 (84 min, 6 failed) on 2026-12-17 were over it.
 The demonstrator chip's sign-off is its own session, `make demo` (blocks/lvds_demo/README.md).
 
 Other targets: `make demo` (blocks/lvds_demo: the one demonstrator chip holding every linkpad
@@ -87,7 +87,9 @@ characters, PDK_ROOT as a link of another length and as a copy of the kit's Magi
 another folder, a longer PATH with extra variables and another working folder, and runs the
 case c-pex-home; its damaged copies (Magic given the caller's environment, the kit's magicrc
 read where the kit lies, address randomisation on) each give netlists the check finds
-different.  Not covered: another build or version of Magic, of its Tcl or of the C library may
+different.  `make all` on a clean clone of 67da49d with an empty HOME of 20 characters
+(`taskset -c 4-7`, 2026-12-18, the host's other cores busy): exit 0 after 5086 s, every cell
+built and measured, and `git status` then showed no file changed.  Not covered: another build or version of Magic, of its Tcl or of the C library may
 lay out its heap otherwise, so the netlist is the same on every machine of one image, not
 across images.
 

@@ -42,10 +42,9 @@ Checks of the specification that CI (`make test`) does not run, each with its re
 
 | cell | not run in CI | scope | reason |
 |---|---|---|---|
-| linkpad_clamp_cc_hv | DATASHEET.md re-measured and compared | the whole corner grid and the kit clamp's rows (tests/test_clamps.py re-measures the pulse at tt, 1.33 A and HBM at ss, the grid figures at ff@125) | the grid's benches took 720 s and the kit rows 148 s on one core (python -m linkpad.cli measure / kit hv, tree f6e38fd, 2026-12-17); with the rest of make test over the 60 min budget |
-| linkpad_clamp_rc_lv | DATASHEET.md re-measured and compared | every figure, the kit clamp's rows | the grid's benches took 787 s on one core (python -m linkpad.cli measure, tree f6e38fd, 2026-12-17; that run gave the committed sheet again, every line); with the rest of make test over the 60 min budget |
-| linkpad_clamp_rc_hv | DATASHEET.md re-measured and compared | every figure, the kit clamp's rows | its benches at the datasheet's grid: the ff pulse and HBM transients alone ran 6 and 7.4 min on one core (python -m linkpad.cli measure, tree f6e38fd, 2026-12-17; the grid was stopped at 14 min) |
-| linkpad_lvds_tx | DATASHEET.md rate-scan rows re-measured | the 8 rows of the PRBS-7 rate scan at tt and ss (every other line of the sheet is compared) | 7 PRBS-7 runs of the extracted driver, beside its figures' own runs; with the rest of make test over the 60 min budget |
-| linkpad_lvds_rx | DATASHEET.md rsil rows re-measured | the 9 rows of max rate with and without the rsil, -3 dB, ringing and overshoot at tt and ss (every other line of the sheet is compared) | 16 PRBS-7 runs (about 60 s each) and 8 AC and step runs (step about 40 s) on one core (python -m linkpad.sim.lvds_rx characterise, tree f6e38fd, 2026-12-17); with the rest of make test over the 60 min budget |
+| linkpad_clamp_cc_hv | DATASHEET.md re-measured and compared | the whole corner grid and the kit clamp's rows (tests/test_clamps.py re-measures the pulse at tt, 1.33 A and HBM at ss, the grid figures at ff@125) | the grid's benches took 720 s and the kit rows 148 s on one core (python -m linkpad.cli measure / kit hv, tree f6e38fd, 2026-12-17); together with this table's other rows it would take make test (2214 s on a417efb) past the 60 min budget |
+| linkpad_clamp_rc_lv | DATASHEET.md re-measured and compared | every figure, the kit clamp's rows | the grid's benches took 787 s on one core (python -m linkpad.cli measure, tree f6e38fd, 2026-12-17; that run gave the committed sheet again, every line); together with this table's other rows it would take make test (2214 s on a417efb) past the 60 min budget |
+| linkpad_clamp_rc_hv | DATASHEET.md re-measured and compared | every figure, the kit clamp's rows | its benches at the datasheet's grid: the ff pulse and HBM transients alone ran 6 and 7.4 min on one core (python -m linkpad.cli measure, tree f6e38fd, 2026-12-17; the grid was stopped at 14 min); `python -m linkpad.cli all` of the cell took 551 s on 2 cores (tree 74aacb4, 2026-12-18); together with this table's other rows it would take make test (2214 s on a417efb) past the 60 min budget |
+| linkpad_lvds_tx | DATASHEET.md rate-scan rows re-measured | the 8 rows of the PRBS-7 rate scan at tt and ss (every other line of the sheet is compared) | 7 PRBS-7 runs of the extracted driver, beside its figures' own runs; together with this table's other rows it would take make test (2214 s on a417efb) past the 60 min budget |
+| linkpad_lvds_rx | DATASHEET.md rsil rows re-measured | the 9 rows of max rate with and without the rsil, -3 dB, ringing and overshoot at tt and ss (every other line of the sheet is compared) | 16 PRBS-7 runs (about 60 s each) and 8 AC and step runs (step about 40 s) on one core (python -m linkpad.sim.lvds_rx characterise, tree f6e38fd, 2026-12-17); together with this table's other rows it would take make test (2214 s on a417efb) past the 60 min budget |
 | lvds_demo | the demonstrator chip: ORFS flow, whole-chip DRC and LVS, STA, extracted loop | the block that uses every cell | its own session, `make demo`: 3498 s on 2 cores (a95d23f, 2026-12-17); beside make test it does not fit the 60 min budget |
-| make test | the 60 min budget on 2 cores | the whole suite, taskset -c 0,1 on a clean clone | fce99d8 took 5058 s (84 min, 2026-12-17, host loaded on its other cores); b517be1 7011 s |

@@ -6,6 +6,9 @@
 
 | date | commit | tests | verdict | wall (2 cores) |
 |---|---|---|---|---|
+| 2026-12-18 | a417efb | 648 | all passed (HOME of 31 characters) | 2214 s (36.9 min; pytest 2196 s; cores 0,1; host loaded: the run below on cores 2,3, a clean-clone `make all` on cores 4-7) |
+| 2026-12-18 | a417efb | 648 | all passed (HOME of 7 characters, TMPDIR of its own) | 2207 s (36.8 min; pytest 2189 s; cores 2,3; same host load) |
+| 2026-12-18 | 67da49d | 648 | 643 passed, 5 failed: test_pex.py's environment tests (a working folder of fixed length 70 was shorter than CI's pytest base folder; mended in a417efb) | 2050 s (34.2 min; cores 0,1; a clean-clone `make all` on cores 4-7) |
 | 2026-12-17 | fce99d8 | 638 | 632 passed, 6 failed: test_liberty_independent.py's driver ss parameter (the operating point A = 0, EN = 1 with -10 uA into the pads found no solution on this run's extraction: gmin and source stepping failed; it passed on three runs of another extraction) and the five damaged copies that share its simulation | 5058 s (84 min; pytest 5021 s; cores 0,1; host loaded by other runs on cores 2-7) |
 | 2026-12-17 | b517be1 | 617 | 610 passed, 7 failed (the named-number check on the driver's capacitance edge, the make-release test without a git committer, the clamps cc_hv and rc_lv re-measured on their whole grid: mended or taken out in 5ef164a and fce99d8) | 7011 s (117 min; pytest 6970 s, 13418 s summed over the 2 workers; cores 0,1; host loaded by other runs on cores 2-7) |
 | 2026-12-17 | 675c484 | 476 | all passed | 2764 s (46.1 min; pytest 2737 s, 5451 s summed over the 2 workers; cores 4,5; host loaded, see below) |
@@ -18,7 +21,12 @@
 | 2026-12-16 | 3266325 | 425 | all passed | 2117 s (35.3 min; pytest 2103 s, 4189 s summed over the 2 workers) |
 | 2026-12-16 | 954a3ec | 364 | all passed | 1411 s (23.5 min) |
 
-**Over the specification's budget (60 min on 2 cores) since b517be1.** The run of b517be1 took
+**Inside the specification's budget (60 min on 2 cores) again on a417efb** (37 min, both
+HOME lengths; the same tests as fce99d8's run plus this change's: the sealed extraction's
+environments and damaged copies, the case c-pex-home, the two benches on other extractions).
+Why fce99d8's run took 84 min and a417efb's 37 min was not measured: the suite differs by
+those tests only, and the runs shared their hosts with other loads.
+Over the budget from b517be1 to fce99d8. The run of b517be1 took
 117 min, near CI's hard stop of 120 min: it re-made the committed views (a fresh Liberty
 characterisation of both timing cells, 2 x 640 s for the driver alone on one core), ran an
 independent Liberty bench, and re-measured datasheets whole. fce99d8 takes out of make test
@@ -43,6 +51,8 @@ Commit 3266325 at `-n 4` (`taskset -c 4-7 bash .ci/run`, as a host with more cor
 extraction and measurement once per run under a file lock (tests/test_cache.py), and tests
 without a group of their own run in their module's group. (The CI run on record before this
 failed at `-n 8` when two workers ran the demo's logic cases into one folder.)
+
+Slowest tests in the a417efb run (cores 0,1; seconds on one worker, waits for a shared result included): test_committed.py::test_committed_datasheet_equals_this_runs_rendering[linkpad_lvds_tap]: 526 s, test_committed.py::test_committed_driver_datasheet_equals_this_runs_measurement: 375 s, test_lvds_tx.py::test_liberty_halved_delay_damage: 373 s, test_pads.py::test_pad_drc_antenna_clean_with_bondpad[linkpad_pad_vdd]: 284 s, test_committed.py::test_comparison_catches_a_rise_fall_swap[ss]: 221 s.
 
 Slowest tests in the 675c484 run: test_lvds_tx.py::test_pad_capacitance_measured 871 s,
 test_abutment.py::test_abutment_with_kit_io_cells[linkpad_clamp_cc_hv] 855 s,
