@@ -154,7 +154,11 @@ def _targets(p, figs):
             fv = float(v)
             good = (lo is None or fv >= lo) and (hi is None or fv <= hi)
             ok &= good
-            meas.append(f"{c}: {fmt(k, v)}{'' if good else ' (MISS)'}")
+            mark = ""
+            if k in ("leak_a", "poweron_return_ns") and figs.get("leak_tran_op", {}).get(c):
+                mark = (" (not a DC leakage: transient-op fallback)" if k == "leak_a"
+                        else " (judged against a current that is not a DC leakage)")
+            meas.append(f"{c}: {fmt(k, v)}{mark}{'' if good else ' (MISS)'}")
         out.append(f"| `{k}` | {want} {t.get('unit', '')} | {', '.join(t['at'])} | {'; '.join(meas)} | "
                    f"{'met' if ok else '**MISSED**'} |")
     return out

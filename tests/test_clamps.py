@@ -364,9 +364,7 @@ def test_poweron_return_check_catches_judging_the_final_point():
 RC_LV_HOME16 = ROOT / "tests" / "fixtures" / "cases" / "c-pex-home" / "linkpad_clamp_rc_lv_pex_home16.spice"
 
 
-def test_rc_lv_pulse_on_another_extraction(tmp_path):
-    """The ff 27 C pulse bench on that netlist finishes and gives the datasheet's threshold,
-    on-time, dips and rail at their stated tolerance (report.TOL)."""
+def _rc_lv_home16_pulse(out_dir):
     cell = "linkpad_clamp_rc_lv"
     text = RC_LV_HOME16.read_text()
     m = re.search(r"^\.subckt (\S+)((?:[^\n]*\n\+)*[^\n]*)", text, re.M)
@@ -374,7 +372,24 @@ def test_rc_lv_pulse_on_another_extraction(tmp_path):
     px = type("Pex", (), {"netlist": str(RC_LV_HOME16), "subckt": m.group(1),
                           "ports": m.group(2).replace("\n+", " ").split()})
     p = P.load(ROOT / "tests" / "cases" / f"{cell}.toml")
-    fig = CM.measure(p, px, tmp_path / "meas", ("ff",), ("pulse",), workers=1)
+    return CM.measure(p, px, out_dir, ("ff",), ("pulse",), workers=1)
+
+
+def test_rc_lv_pulse_on_another_extraction(tmp_path):
+    """The ff 27 C pulse bench on that netlist finishes and gives the datasheet's threshold,
+    on-time, dips and rail at their stated tolerance (report.TOL); its first two runs (the
+    runs the bench made before LARGE_RUNS) stopped, so the later ones were needed."""
+    fig = _rc_lv_home16_pulse(tmp_path / "meas")
     assert set(fig) >= {"vth_v", "ontime_ns", "dips", "pulse_rail_v"}, sorted(fig)
     assert all(set(per) == {"ff"} for per in fig.values()), fig
-    assert mismatches(fig, printed_rows(cell)) == []
+    assert mismatches(fig, printed_rows("linkpad_clamp_rc_lv")) == []
+    stops = sorted(x.name for x in (tmp_path / "meas").glob("ff_27_pulse.stop*.log"))
+    assert stops[:2] == ["ff_27_pulse.stop0.log", "ff_27_pulse.stop1.log"], stops
+
+
+def test_rc_lv_pulse_on_another_extraction_fails_with_the_first_two_runs_only(tmp_path, monkeypatch):
+    """Deliberate test bug (a patch of the loaded module, not of the product's files): the bench
+    with LARGE_RUNS cut to its first two runs, as it was before, stops on that netlist."""
+    monkeypatch.setattr(S, "LARGE_RUNS", S.LARGE_RUNS[:2])
+    with pytest.raises(RuntimeError, match="ngspice"):
+        _rc_lv_home16_pulse(tmp_path / "meas")

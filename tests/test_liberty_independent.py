@@ -909,5 +909,7 @@ def test_plain_op_of_a_floating_point_fails_on_that_extraction(tmp_path):
     try:
         _, log = run_ngspice(deck, tmp_path, "plain_op_ss")
     except RuntimeError:
-        return
-    assert "a1en00" not in _ops(log), "the plain op converged on that extraction"
+        log = (tmp_path / "plain_op_ss.log").read_text()
+    assert not _ops(log).get("a1en00"), "the plain op converged on that extraction"
+    # it must fail for want of a DC point, not for a deck ngspice could not read
+    assert "source stepping failed" in log and "operating point could not be simulated" in log, log[-2000:]

@@ -3,8 +3,8 @@ folder, under any user's environment and wherever the kit lies, so `make all` on
 re-measures the committed datasheets exactly (linkpad.verify.pex).
 
 Each extraction runs in its own Python process with the environment under test.  Environments:
-HOME of 11 and of 29 characters (the case c-pex-home found 5..15 and 16..40 giving two
-netlists before Magic ran sealed), PDK_ROOT as a link of another length to the same kit, the
+HOME of 11 and of 29 characters (before Magic ran sealed, 5..15 and 16..40 gave two netlists:
+linkpad/verify/pex.py names that run), PDK_ROOT as a link of another length to the same kit, the
 kit's Magic set-up copied to another real folder (a kit that lies elsewhere), a longer PATH with
 a long extra variable, TMPDIR and another working folder.
 Damaged copies (a patched copy of linkpad/verify/pex.py, its first lines say so): Magic given
@@ -111,9 +111,10 @@ def base(tmp_path_factory):
     return tmp_path_factory.mktemp("pexenv")
 
 
-def test_extraction_repeatable_in_another_folder():
-    first = extracted(CELL).netlist
-    other = run_pex(built(CELL), CELL, BUILD / "t_pex" / "a_folder_with_a_longer_name" / CELL)
+@pytest.mark.parametrize("cell", [CELL, "linkpad_lvds_bias"])   # lvds_bias: ~2000 R
+def test_extraction_repeatable_in_another_folder(cell):
+    first = extracted(cell).netlist
+    other = run_pex(built(cell), cell, BUILD / "t_pex" / "a_folder_with_a_longer_name" / cell)
     assert repeatable([first, other.netlist])
 
 

@@ -2,21 +2,24 @@
 subcircuit whose ports are the cell's pins.
 
 Repeatable: the same GDS gives the same netlist, byte for byte, on every run, in every folder,
-for every user's environment and every path to the kit.  Magic's extresist walks hash tables
+under every HOME, PATH, other variables and path to the kit that tests/test_pex.py tries (and
+stack limits of 8 MiB, 64 MiB and unlimited, tried once on rc_lv and lvds_bias, 2026-12-18), on
+one machine image: the Magic, Tcl and C library builds and the kernel are inputs too.  Magic's extresist walks hash tables
 keyed by memory addresses, so the netlist follows where Magic's heap blocks lie: with the
 kernel's address randomisation each run numbered the terminal nodes, ordered the capacitors and
 even hung device terminals on other nodes of the R networks (three runs on linkpad_lvds_tx:
 three netlists, 65 R lines apart).  Anything of variable length that Magic copies onto its heap
 moves every later block: Tcl copies the whole environment into its env array, Magic keeps its
-working folder, and the magicrc loads the tech file by its normalized path.  Measured on
-linkpad_clamp_rc_lv with only Magic's address randomisation off: HOME of 5..15 characters gave
-one netlist, 16..40 another; PDK_ROOT through links of 8, 12, 16..24, 32 and 40 characters gave
-five; both kinds ran in benches to different figures, and one of them made a clamp bench stop.
+working folder, and the magicrc loads the tech file by its normalized path.  Measured with
+ad7ad57's run_pex (randomisation off, Magic given the caller's PATH, HOME, PDK_ROOT and PDK) on
+linkpad_clamp_rc_lv, 2026-12-18: HOME of 5, 8, 11 and 15 characters gave one netlist, 16, 20,
+29 and 40 another; PDK_ROOT as /opt/pdk and through links of 12, 16..24, 32 and 40 characters
+gave five.  The clamp's ff pulse bench stopped on one of them (tests/test_clamps.py).
 
 So Magic runs sealed (`sealed_run`): address randomisation off (util-linux setarch -R); an
 environment of fixed strings only (HOME, PATH, PDK_ROOT, PDK: `sealed_env`), nothing of the
 caller's; in a scratch folder whose path always has the same length (WORK_ROOT + mkdtemp's
-fixed-length name); with the kit's Magic set-up (libs.tech/magic) copied into that folder, so
+fixed-length name, checked, and not reached through a link); with the kit's Magic set-up (libs.tech/magic) copied into that folder, so
 the tech file's normalized path has a fixed length wherever the kit lies (the rest of the kit
 is reached through links there); relative file names on the command line.  Magic itself
 (`magic` on the caller's PATH) and the kit's files are the inputs, and the GDS.  The results are
@@ -24,6 +27,7 @@ then moved into the caller's run_dir.  tests/test_pex.py extracts under other HO
 PDK_ROOT, extra variables and working folders and compares byte for byte."""
 from __future__ import annotations
 
+import os
 import platform
 import re
 import shutil
@@ -65,6 +69,8 @@ quit -noprompt
 
 
 WORK_ROOT = "/tmp"        # not $TMPDIR: the scratch path's length must not depend on the host
+WORK_PREFIX = "linkpad_pex_"
+WORK_LEN = len(WORK_ROOT) + 1 + len(WORK_PREFIX) + 8   # mkdtemp's names: 8 random characters
 SEALED_PATH = "/usr/local/bin:/usr/bin:/bin"   # for the magic wrapper's bash, uname and cut
 KIT_MAGIC = "libs.tech/magic"                   # the kit's Magic set-up, copied per run
 
@@ -134,8 +140,11 @@ def run_pex(gds, top, run_dir, style: str | None = None, resist: bool = True) ->
     run_dir.mkdir(parents=True)
     flat = f"{top}_flat"
     out = run_dir / f"{top}_pex.spice"
-    with tempfile.TemporaryDirectory(prefix="linkpad_pex_", dir=WORK_ROOT) as work:
+    with tempfile.TemporaryDirectory(prefix=WORK_PREFIX, dir=WORK_ROOT) as work:
         work = Path(work)
+        if len(str(work)) != WORK_LEN or Path(os.path.realpath(work)) != work:
+            raise RuntimeError(f"pex: scratch folder {work} is not {WORK_LEN} characters long or not "
+                               f"its own real path (a link in {WORK_ROOT}): Magic's heap would move")
         shutil.copyfile(gds, work / f"{top}.gds")
         tcl = (TCL if resist else TCL_LUMPED).format(top=top, flat=flat)
         if style:
@@ -148,6 +157,8 @@ def run_pex(gds, top, run_dir, style: str | None = None, resist: bool = True) ->
         for f in work.iterdir():
             shutil.move(str(f), run_dir / f.name)
     (run_dir / "magic.log").write_text(p.stdout + p.stderr)
+    if p.returncode != 0:
+        raise RuntimeError(f"Magic exited {p.returncode}; see {run_dir}/magic.log")
     if not out.exists():
         raise RuntimeError(f"Magic wrote no netlist (exit {p.returncode}); see {run_dir}/magic.log")
     text = out.read_text()

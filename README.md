@@ -75,33 +75,40 @@ swapped in every cell's .subckt line).
 
 `python -m linkpad.cli pex <cell>` runs Magic (R and C, extresist) on the cell's GDS.  Magic
 numbers the nodes of its R networks, and hangs device terminals on them, by where its heap
-blocks lie, and anything of variable length that it copies onto its heap moves them: before
-Magic ran sealed, a HOME of 5..15 characters gave one linkpad_clamp_rc_lv netlist and one of
-16..40 another, PDK_ROOT given through links of 8..40 characters gave five, and on one of them a
-clamp bench stopped and `make all` failed.  Magic now runs sealed (linkpad/verify/pex.py):
+blocks lie, and anything of variable length that it copies onto its heap moves them: with
+ad7ad57's extraction step, a HOME of 5, 8, 11 or 15 characters gave one linkpad_clamp_rc_lv
+netlist and one of 16, 20, 29 or 40 another, and PDK_ROOT as /opt/pdk or through links of 12,
+16..24, 32 and 40 characters gave five (run_pex of that tree on one GDS under `env -i`,
+2026-12-18); on the 16-character one a clamp bench stopped and `make all` failed.  Magic now runs sealed (linkpad/verify/pex.py):
 address randomisation off, an environment of fixed strings only (HOME, PATH, PDK_ROOT, PDK),
 the kit's Magic set-up copied into a scratch folder of fixed path length, relative file names.
-The same GDS gives the same netlist byte for byte whatever HOME, PATH, other variables,
-working folder or kit path the user has: tests/test_pex.py extracts under HOME of 11 and 29
+The same GDS gives the same netlist byte for byte under every environment tried:
+tests/test_pex.py extracts under HOME of 11 and 29
 characters, PDK_ROOT as a link of another length and as a copy of the kit's Magic set-up in
 another folder, a longer PATH with extra variables and another working folder, and runs the
 case c-pex-home; its damaged copies (Magic given the caller's environment, the kit's magicrc
 read where the kit lies, address randomisation on) each give netlists the check finds
 different.  `make all` on a clean clone of 67da49d with an empty HOME of 20 characters
 (`taskset -c 4-7`, 2026-12-18, the host's other cores busy): exit 0 after 5086 s, every cell
-built and measured, and `git status` then showed no file changed.  Not covered: another build or version of Magic, of its Tcl or of the C library may
-lay out its heap otherwise, so the netlist is the same on every machine of one image, not
-across images.
+built and measured, and `git status` then showed no file changed.  Also tried once (rc_lv and lvds_bias, 2026-12-18): stack limits of 8 MiB, 64 MiB and unlimited,
+one netlist each.  Not covered: another build or version of Magic, of its Tcl or of the C
+library, or another kernel, may lay out the heap otherwise; the runs above were all on one
+machine image.
 
 A bench must give its figure on any valid extraction, not only on the one Magic writes here.
 Two did not, and were mended: the clamps' large-signal transients (the rc_lv ff pulse stopped
 with "Timestep too small" on the 16-character-HOME netlist; a stopped run is now run again at
 stricter accuracy, then with a smaller step limit) and the independent Liberty bench's driver
-operating points (no solution at ss on the 24-character-HOME netlist).  Both netlists are
-fixtures and CI runs the two benches on them (tests/test_clamps.py,
-tests/test_liberty_independent.py).  The other benches were run on the sealed extraction only.
+operating points (no solution at ss on the 24-character-HOME netlist, at A = 1, EN = 0 without
+probe current: the record of fce99d8's run named the point before it, because ngspice's errors
+come after its printed results in the log; the floating EN-low points are now read from a
+sweep that pins PADP).  Both netlists are fixtures.  CI runs on them: the rc_lv ff pulse at
+27 C (and that the bench's first two runs stop there), and the driver's ss operating points
+(all twelve).  The whole rc_lv grid was run once on the 16-character netlist (2026-12-18, tree
+of 74aacb4); the driver's tt operating points once on the 24-character one.  The other benches
+were run on the sealed extraction only.
 What does not hold across extractions: the rc_lv gate's dip count at ss is 131 on the sealed
-netlist and 130 on the 16-character-HOME one (the gate oscillates during the pulse; the one more
+netlist and 130 on the 16-character-HOME one (at tt 100 on both) (the gate oscillates during the pulse; the one more
 dip is 1.5 ps wide and 0.19 mV below the threshold); both miss the target (<= 0, UNMET.md).
 linkpad_clamp_rc_hv, re-measured on the sealed netlist (its sheet had been made on an earlier,
 unsealed extraction): ss dips 5 -> 7, and the HBM figures, lower bounds where the solver stops

@@ -24,8 +24,9 @@
 **Inside the specification's budget (60 min on 2 cores) again on a417efb** (37 min, both
 HOME lengths; the same tests as fce99d8's run plus this change's: the sealed extraction's
 environments and damaged copies, the case c-pex-home, the two benches on other extractions).
-Why fce99d8's run took 84 min and a417efb's 37 min was not measured: the suite differs by
-those tests only, and the runs shared their hosts with other loads.
+Why fce99d8's run took 84 min and a417efb's 37 min was not measured: besides those tests the
+product differs too (Magic runs sealed, the clamp benches' retries, the independent bench's
+pinned sweep), and the runs shared their hosts with other loads.
 Over the budget from b517be1 to fce99d8. The run of b517be1 took
 117 min, near CI's hard stop of 120 min: it re-made the committed views (a fresh Liberty
 characterisation of both timing cells, 2 x 640 s for the driver alone on one core), ran an
