@@ -21,10 +21,10 @@ edge) with a PRBS demonstrator chip whose loop crosses on chip by the measured r
 
 `make test` time: see `docs/ci-report.md` (per test verdict and seconds, each damaged copy and
 whether it was caught, wall time and allowed cores, the slowest tests). Measured on clean clones
-of a417efb, `taskset -c 0,1 bash .ci/run` and `taskset -c 2,3 bash .ci/run` side by side with an
-empty HOME of 31 and of 7 characters (2026-12-18, the host's other cores busy with a clean-clone
-`make all`): 648 passed each, 2214 s and 2207 s, inside the specification's 2-core budget of
-60 min.  The runs of b517be1 (117 min) and fce99d8 (84 min, 6 failed) on 2026-12-17 were over it.
+of fa1d807, `taskset -c 0,1 bash .ci/run` and `taskset -c 2,3 bash .ci/run` side by side with an
+empty HOME of 31 and of 7 characters (2026-12-18): 650 passed each, 2301 s and 2283 s, inside
+the specification's 2-core budget of 60 min (a417efb, the same way beside a clean-clone
+`make all`: 648 passed each, 2214 s and 2207 s).  The runs of b517be1 (117 min) and fce99d8 (84 min, 6 failed) on 2026-12-17 were over it.
 The demonstrator chip's sign-off is its own session, `make demo` (blocks/lvds_demo/README.md).
 
 Other targets: `make demo` (blocks/lvds_demo: the one demonstrator chip holding every linkpad

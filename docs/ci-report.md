@@ -6,6 +6,9 @@
 
 | date | commit | tests | verdict | wall (2 cores) |
 |---|---|---|---|---|
+| 2026-12-18 | fa1d807 | 650 | all passed (HOME of 31 characters) | 2301 s (38.4 min; pytest 2281 s; cores 0,1; the run below on cores 2,3) |
+| 2026-12-18 | fa1d807 | 650 | all passed (HOME of 7 characters, TMPDIR of its own) | 2283 s (38.1 min; pytest 2266 s; cores 2,3) |
+| 2026-12-18 | d994842 | 648 | all passed (HOME of 31 characters; docs over a417efb) | 1989 s (33.2 min; pytest 1974 s; cores 0,1) |
 | 2026-12-18 | a417efb | 648 | all passed (HOME of 31 characters) | 2214 s (36.9 min; pytest 2196 s; cores 0,1; host loaded: the run below on cores 2,3, a clean-clone `make all` on cores 4-7) |
 | 2026-12-18 | a417efb | 648 | all passed (HOME of 7 characters, TMPDIR of its own) | 2207 s (36.8 min; pytest 2189 s; cores 2,3; same host load) |
 | 2026-12-18 | 67da49d | 648 | 643 passed, 5 failed: test_pex.py's environment tests (a working folder of fixed length 70 was shorter than CI's pytest base folder; mended in a417efb) | 2050 s (34.2 min; cores 0,1; a clean-clone `make all` on cores 4-7) |
@@ -21,8 +24,8 @@
 | 2026-12-16 | 3266325 | 425 | all passed | 2117 s (35.3 min; pytest 2103 s, 4189 s summed over the 2 workers) |
 | 2026-12-16 | 954a3ec | 364 | all passed | 1411 s (23.5 min) |
 
-**Inside the specification's budget (60 min on 2 cores) again on a417efb** (37 min, both
-HOME lengths; the same tests as fce99d8's run plus this change's: the sealed extraction's
+**Inside the specification's budget (60 min on 2 cores) again since a417efb** (37 min on
+a417efb and 38 min on fa1d807, both HOME lengths; the same tests as fce99d8's run plus this change's: the sealed extraction's
 environments and damaged copies, the case c-pex-home, the two benches on other extractions).
 Why fce99d8's run took 84 min and a417efb's 37 min was not measured: besides those tests the
 product differs too (Magic runs sealed, the clamp benches' retries, the independent bench's
